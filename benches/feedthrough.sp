@@ -7,7 +7,9 @@
 
 .include macro.inc
 
-.param tpd=1u xcm=0.93 ycm=0.73
+.include commonmode.inc
+
+.param tpd=1u
 
 * x drive
 VXP xsw xmid PWL(0 0.15 16u 0.15 16.01u 0)

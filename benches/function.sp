@@ -8,7 +8,9 @@
 
 .include macro.inc
 
-.param tpd=1u t1=12u xcm=0.93 ycm=0.73
+.include commonmode.inc
+
+.param tpd=1u t1=12u
 
 * x drive
 VXS xsw 0 SIN(0 0.15 50k {t1} 0 90)

@@ -4,7 +4,7 @@
 * VXD and VYD set the differential inputs, split evenly about each common mode.
 * yac is the AC magnitude of y for .ac and .noise.
 
-.param xcm=0.93 ycm=0.73
+.include commonmode.inc
 VXD xsw 0 dc {xdc}
 VYD ysw 0 dc {ydc} ac {yac}
 EXP xps 0 vol='xcm + v(xsw)/2'

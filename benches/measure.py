@@ -3,6 +3,7 @@
 # measure.py : bench figures from ngspice wrdata records
 # ==============================================================================
 import argparse
+import fnmatch
 import sys
 
 import numpy as np
@@ -276,9 +277,21 @@ def _linearity(record, options):
     error_pct, full_scale, offset = linearity(record[options.x], record[options.y], options.fs)
     figures = {"error_pct": error_pct, "fullscale_mv": full_scale * 1e3, "offset_mv": offset * 1e3}
     if options.margins:
-        _, least = worst({name: np.min(record[name]) for name in options.margins}, "least")
-        figures["sink_margin_mv"] = least * 1e3
+        columns = margin_columns(record, options.margins)
+        _, least = worst({name: np.min(record[name]) for name in columns}, "least")
+        figures["margin_mv"] = least * 1e3
     return figures
+
+
+def margin_columns(record, patterns):
+    """Column names that match the patterns; each pattern must match one at least."""
+    columns = []
+    for pattern in patterns:
+        matches = [name for name in record.names if fnmatch.fnmatchcase(name, pattern.lower())]
+        if not matches:
+            raise MeasureError(f"{record.path}: no column matches {pattern!r} (columns: {' '.join(record.names)})")
+        columns += [name for name in matches if name not in columns]
+    return columns
 
 
 def _yield(record, options):
@@ -338,6 +351,28 @@ def _feedthrough(record, options):
             "tone_mv": tone * 1e3}
 
 
+def sweep_full_scale(sweep, out, full_scale_in):
+    """Half the output step between the sweep points at -full_scale_in and +full_scale_in."""
+    sweep, out = _series(sweep, out, minimum=2)
+    levels = {}
+    for sign in (-1, 1):
+        rows = np.nonzero(np.abs(sweep - sign * full_scale_in) <= 1e-9 * full_scale_in)[0]
+        if len(rows) != 1:
+            raise MeasureError(f"{len(rows)} sweep points at {sign * full_scale_in:g}, one needed")
+        levels[sign] = out[rows[0]]
+    return float((levels[1] - levels[-1]) / 2)
+
+
+def _rejection(record, options):
+    sweep = read_wrdata(options.fullscale)
+    full_scale = sweep_full_scale(sweep[options.sweep], sweep[options.y], options.fs)
+    tone = tone_amplitude(record[options.x], record[options.y], options.t0, options.freq, options.periods)
+    if tone == 0 or full_scale == 0:
+        raise MeasureError("zero tone or full scale, no rejection can be stated")
+    return {"rejection_db": 20 * np.log10(abs(full_scale) / tone), "fullscale_mv": full_scale * 1e3,
+            "tone_mv": tone * 1e3}
+
+
 def _function(record, options):
     t, out = record[options.x], record[options.y]
     dc = period_average(t, out, options.dc[0], options.dc[1] - options.dc[0], 1)
@@ -364,8 +399,8 @@ def _parser():
 
     sub = kind("linearity", _linearity, "error_pct, fullscale_mv, offset_mv of a DC sweep", "v-sweep")
     sub.add_argument("--fs", type=float, default=0.15, help="full-scale input in V (default 0.15)")
-    sub.add_argument("--margins", nargs="+", default=[], metavar="COL",
-                     help="margin columns, the least of all is printed as sink_margin_mv")
+    sub.add_argument("--margins", nargs="+", default=[], metavar="PATTERN",
+                     help="margin columns or shell patterns, the least of all is printed as margin_mv")
 
     sub = kind("yield", _yield, "offset_mv, error_pct and pass of one mismatch sample", "v-sweep")
     sub.add_argument("sweep", metavar="SWEEP", help="DC sweep record for linearity")
@@ -396,6 +431,14 @@ def _parser():
                      help="window of the output at full-scale x and +full-scale y")
     sub.add_argument("--negative", type=float, nargs=2, required=True, metavar=("FROM", "TO"),
                      help="window of the output at full-scale x and -full-scale y")
+    sub.add_argument("--t0", type=float, required=True, help="tone window start in s")
+    sub.add_argument("--freq", type=float, required=True, help="tone frequency in Hz")
+    sub.add_argument("--periods", type=int, required=True, help="whole periods in the tone window")
+
+    sub = kind("rejection", _rejection, "rejection_db of a tone against a swept full scale", "time")
+    sub.add_argument("fullscale", metavar="SWEEP", help="DC sweep record holding both full-scale points")
+    sub.add_argument("--sweep", default="v-sweep", metavar="COL", help="sweep column of SWEEP (default v-sweep)")
+    sub.add_argument("--fs", type=float, default=0.15, help="full-scale input in V (default 0.15)")
     sub.add_argument("--t0", type=float, required=True, help="tone window start in s")
     sub.add_argument("--freq", type=float, required=True, help="tone frequency in Hz")
     sub.add_argument("--periods", type=int, required=True, help="whole periods in the tone window")

@@ -18,9 +18,9 @@ XTLO lo vdd 0 sg13g2_tielo
 
 * blocks
 XCORE xp xn yp yn sp sn vbn 0 conquad_core
-XSRC  vdd 0 sp sn vsref vgo vgp icm hi lo conquad_cmsrc
+XSRC  vdd 0 sp sn vsref vgo vgp icm ips vbn xp xn yp yn hi lo lo hi conquad_cmsrc
 XOTA  vdd 0 sp sn gp gn outp outn cms cmg vocm iota hi lo lo hi lo hi conquad_ota
-XBIAS vdd 0 ibias vbn vgp vsref vocm iota icm hi lo lo hi conquad_bias
+XBIAS vdd 0 ibias vbn vsref vocm iota icm ips hi lo lo hi conquad_bias
 
 * differential loop break
 * antiphase halves at the pair gates gp, gn, which return from sp, sn through Rf

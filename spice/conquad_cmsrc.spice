@@ -4,9 +4,10 @@
 * The pair compares (SP+SN)/2 with VSREF and integrates its error on the
 * source gate line.  A rise of the summing nodes raises it.  The loop's
 * output VGO and the gate line VGP are joined in conquad_analog, so that a
-* bench can break the loop there.
+* bench can break the loop there.  VBN and the inputs are not used yet; they
+* are ports for a preset that replicates a core branch.
 
-.subckt conquad_cmsrc VDD VSS SP SN VSREF VGO VGP ICM EN ENB
+.subckt conquad_cmsrc VDD VSS SP SN VSREF VGO VGP ICM IPS VBN XP XN YP YN EN ENB PRECH PRECHB
 
 * PMOS sources
 * 3200 um2 each for offset, W/L 8 leaves 0.16 V above Vdsat at slow with 44 uA
@@ -48,8 +49,23 @@ XMOFF1 VGP EN  VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1             $ pull-up, off 
 XMOFF4 ICM ENB VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1             $ pull-down, off in operation
 XMOFF5 NC  ENB VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1             $ pull-down, off in operation
 
+* source line preset
+* 100 uA from a PMOS replica of 2.5 times the source W/L sets about 40 uA per source
+* Each PRECH switch has an EN switch in series, long because a short wide NMOS
+* leaks over 100 nA when off at fast and 85 C.
+* XMPS cuts the replica diode from VDD, since the NMOS stack below it still leaks.
+XMNI  IPS  IPS    VSS VSS sg13_lv_nmos w=10u l=10u ng=2          $ 10 uA diode
+XMOFI IPS  ENB    VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1          $ pull-down in power-down
+XMNR  GN   IPS    VSS VSS sg13_lv_nmos w=100u l=10u ng=20        $ 10:1, 100 uA
+XMSE  GE   EN     GN  VSS sg13_lv_nmos w=20u l=4u ng=4           $ EN cut, long for leakage
+XMSR  GR   PRECH  GE  VSS sg13_lv_nmos w=20u l=0.5u ng=4         $ PRECH switch
+XMPS  GS   ENB    VDD VDD sg13_lv_pmos w=200u l=2u ng=20         $ EN cut, 16 mV at 100 uA
+XMPR  GR   GR     GS  VDD sg13_lv_pmos w=200u l=10u ng=20        $ 2.5 times source W/L at 100 uA
+XMCR  VGP  PRECH  GC  VSS sg13_lv_nmos w=20u l=0.5u ng=4         $ PRECH switch
+XMCE  GC   EN     GR  VSS sg13_lv_nmos w=20u l=2u ng=4           $ EN cut, long for leakage
+
 * wire estimates
-* VGP runs to both sources and the replica preset in conquad_bias
+* VGP runs to both sources and the replica preset
 CWVGP VGP VSS 80f
 
 .ends conquad_cmsrc

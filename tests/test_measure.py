@@ -403,12 +403,17 @@ class CommandLineTest(unittest.TestCase):
         self.assertAlmostEqual(figures["fullscale_mv"], 75, places=3)
         self.assertAlmostEqual(figures["offset_mv"], 50, places=3)
 
-    def test_least_sink_margin_in_both_orders(self):
+    def test_least_margin_in_both_orders(self):
         # m1 is least at y = -0.15 (75 mV), m2 at y = +0.15 (175 mV)
-        for order in (("m1", "m2"), ("m2", "m1")):
+        for order in (("m1", "m2"), ("m2", "m1"), ("m*",)):
             done, figures = run_cli("linearity", CASES / "wrdata_dc.dat", "--margins", *order)
             self.assertEqual(done.returncode, 0, done.stderr)
-            self.assertAlmostEqual(figures["sink_margin_mv"], 75, places=3)
+            self.assertAlmostEqual(figures["margin_mv"], 75, places=3)
+
+    def test_margin_of_one_column(self):
+        done, figures = run_cli("linearity", CASES / "wrdata_dc.dat", "--margins", "m2")
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertAlmostEqual(figures["margin_mv"], 175, places=3)
 
     def test_yield_pass_and_fail(self):
         done, figures = run_cli("yield", CASES / "wrdata_op.dat", CASES / "wrdata_dc.dat")
@@ -498,12 +503,39 @@ class CommandLineTest(unittest.TestCase):
         self.assertAlmostEqual(figures["error_pct"], 2, delta=0.01)
         self.assertAlmostEqual(figures["dc_mv"], 300, delta=0.01)
 
+    def test_rejection(self):
+        # full scale +250 mV from a sweep with its ends in either order, tone 2.5 mV: 40 dB
+        t = np.linspace(0, 30e-6, 30001)
+        tone = self.write("tone.dat", ["time", "out"], np.column_stack([t, 2e-3 + 2.5e-3 * np.sin(2 * np.pi * 1e5 * t)]))
+        for sweep in ([-0.15, 0.15], [0.15, -0.15]):
+            out = [0.25 * value / 0.15 + 0.01 for value in sweep]
+            record = self.write("sweep.dat", ["v-sweep", "out"], np.column_stack([sweep, out]))
+            done, figures = run_cli("rejection", tone, record, "--t0", "10e-6", "--freq", "1e5", "--periods", "2")
+            self.assertEqual(done.returncode, 0, done.stderr)
+            self.assertAlmostEqual(figures["rejection_db"], 40, delta=0.01)
+            self.assertAlmostEqual(figures["fullscale_mv"], 250, delta=0.01)
+        # an inverting macro gives a negative full scale and the same rejection
+        record = self.write("inverted.dat", ["v-sweep", "out"], np.column_stack([[-0.15, 0.15], [0.25, -0.25]]))
+        done, figures = run_cli("rejection", tone, record, "--t0", "10e-6", "--freq", "1e5", "--periods", "2")
+        self.assertAlmostEqual(figures["fullscale_mv"], -250, delta=0.01)
+        self.assertAlmostEqual(figures["rejection_db"], 40, delta=0.01)
+        # a sweep without its full-scale ends fails
+        short = self.write("short.dat", ["v-sweep", "out"], np.column_stack([[-0.1, 0.1], [-0.2, 0.2]]))
+        done, figures = run_cli("rejection", tone, short, "--t0", "10e-6", "--freq", "1e5", "--periods", "2")
+        self.assertNotEqual(done.returncode, 0)
+        self.assertEqual(figures, {})
+
     def test_failures_exit_non_zero(self):
         cases = {
             "missing file": ("linearity", CASES / "missing.dat"),
             "garbled line": ("linearity", CASES / "garbled_line.dat", "--x", "v-sweep"),
             "missing column": ("linearity", CASES / "wrdata_dc.dat", "--y", "v(outp)"),
             "missing margin column": ("linearity", CASES / "wrdata_dc.dat", "--margins", "m1", "m3"),
+            "margin pattern matching nothing": ("linearity", CASES / "wrdata_dc.dat", "--margins", "q*"),
+            "missing full-scale record": ("rejection", CASES / "wrdata_tran.dat", CASES / "missing.dat", "--y", "v(out)",
+                                          "--t0", "1e-6", "--freq", "1e6", "--periods", "2"),
+            "garbled full-scale record": ("rejection", CASES / "wrdata_tran.dat", CASES / "garbled_line.dat",
+                                          "--y", "v(out)", "--t0", "1e-6", "--freq", "1e6", "--periods", "2"),
             "sweep as offset": ("yield", CASES / "wrdata_dc.dat", CASES / "wrdata_dc.dat", "--offset", "out"),
             "NaN": ("settle", CASES / "nan_value.dat"),
             "loop gain below 1": ("pm", CASES / "wrdata_ac.dat"),
