@@ -275,7 +275,10 @@ def dc_to_average_error(dc, average, share):
 
 def _linearity(record, options):
     error_pct, full_scale, offset = linearity(record[options.x], record[options.y], options.fs)
-    figures = {"error_pct": error_pct, "fullscale_mv": full_scale * 1e3, "offset_mv": offset * 1e3}
+    if options.current:
+        figures = {"error_pct": error_pct, "fullscale_ua": full_scale * 1e6, "offset_ua": offset * 1e6}
+    else:
+        figures = {"error_pct": error_pct, "fullscale_mv": full_scale * 1e3, "offset_mv": offset * 1e3}
     if options.margins:
         columns = margin_columns(record, options.margins)
         _, least = worst({name: np.min(record[name]) for name in columns}, "least")
@@ -399,6 +402,7 @@ def _parser():
 
     sub = kind("linearity", _linearity, "error_pct, fullscale_mv, offset_mv of a DC sweep", "v-sweep")
     sub.add_argument("--fs", type=float, default=0.15, help="full-scale input in V (default 0.15)")
+    sub.add_argument("--current", action="store_true", help="the output is a current in A, printed in uA")
     sub.add_argument("--margins", nargs="+", default=[], metavar="PATTERN",
                      help="margin columns or shell patterns, the least of all is printed as margin_mv")
 

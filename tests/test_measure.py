@@ -403,6 +403,14 @@ class CommandLineTest(unittest.TestCase):
         self.assertAlmostEqual(figures["fullscale_mv"], 75, places=3)
         self.assertAlmostEqual(figures["offset_mv"], 50, places=3)
 
+    def test_linearity_of_a_current(self):
+        # wrdata_dc.dat's out read as amperes: full scale 75 mA, offset 50 mA
+        done, figures = run_cli("linearity", CASES / "wrdata_dc.dat", "--current")
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertEqual(set(figures), {"error_pct", "fullscale_ua", "offset_ua"})
+        self.assertAlmostEqual(figures["fullscale_ua"], 75e3, places=1)
+        self.assertAlmostEqual(figures["offset_ua"], 50e3, places=1)
+
     def test_least_margin_in_both_orders(self):
         # m1 is least at y = -0.15 (75 mV), m2 at y = +0.15 (175 mV)
         for order in (("m1", "m2"), ("m2", "m1"), ("m*",)):
