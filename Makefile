@@ -6,7 +6,7 @@ BUILD_DIR ?= build
 PYTHON    ?= python3
 SIGNOFF   ?= signoff
 
-.PHONY: all signoff test generated clean
+.PHONY: all signoff test generated clean trade crossings
 
 all: seq
 
@@ -21,6 +21,18 @@ signoff: all
 
 test:
 	$(PYTHON) -m unittest discover -s tests -v
+
+# ------------------------------------------------------------------------------
+# Records outside CI
+# ------------------------------------------------------------------------------
+# Both run for many minutes and write their tables under build/, which
+# doc/trade-study.md and doc/crossings.md quote with the run.
+
+trade: all
+	$(PYTHON) benches/trade.py
+
+crossings: all
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf $(BUILD_DIR)

@@ -15,7 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # ------------------------------------------------------------------------------
 # Candidates
 # ------------------------------------------------------------------------------
-# Each candidate changes the product netlists by these keys only:
+# Each candidate sets every key below, so that it stands apart from the
+# product's present values:
 #   triode   (w, l) of XMT1..4, their dummies and replicas
 #   sink     (w, l, ng) of the core sinks, the sink master, its preset and replicas
 #   sink_ua  sink current, by the width of the bias copy XMPN (2.5 uA per 5 um)
@@ -23,24 +24,32 @@ ROOT = Path(__file__).resolve().parent.parent
 #   xcm, ycm input common modes
 #   vs       (units, tap) of the reference divider, VSREF at tap/units of VDD
 
+FIRST_CUT = dict(triode=("14u", "70u"), sink=("80u", "20u", "8"), sink_ua=2.5, source=("160u", "20u", "16"),
+                 xcm=0.93, ycm=0.73, vs=(10, 6))
+
+
+def variant(name, note, **changes):
+    return dict(FIRST_CUT, name=name, note=note, **changes)
+
+
+MODERATE = dict(sink=("40u", "40u", "4"), sink_ua=1.25)
 CANDIDATES = [
-    dict(name="A", note="first cut", vs=(10, 6)),
-    dict(name="B", note="VS raised", vs=(12, 8)),
-    dict(name="C", note="VS raised, y lowered", vs=(12, 8), ycm=0.68),
-    dict(name="D", note="C, triode area / 4", vs=(12, 8), ycm=0.68, triode=("7u", "35u")),
-    dict(name="E", note="C, triode area / 2", vs=(12, 8), ycm=0.68, triode=("10u", "50u")),
-    dict(name="F", note="E, x lowered", vs=(12, 8), ycm=0.68, xcm=0.85, triode=("10u", "50u")),
-    dict(name="G", note="E, sinks doubled", vs=(12, 8), ycm=0.68, triode=("10u", "50u"), sink_ua=5.0),
-    dict(name="H", note="E, source area x 2", vs=(12, 8), ycm=0.68, triode=("10u", "50u"),
-         source=("160u", "40u", "16")),
-    dict(name="I", note="F, sinks halved in moderate inversion", vs=(12, 8), ycm=0.68, xcm=0.85,
-         triode=("10u", "50u"), sink=("40u", "40u", "4"), sink_ua=1.25),
-    dict(name="J", note="F, sinks in moderate inversion", vs=(12, 8), ycm=0.68, xcm=0.85,
-         triode=("10u", "50u"), sink=("40u", "40u", "4")),
-    dict(name="K", note="I, first-cut triode area", vs=(12, 8), ycm=0.68, xcm=0.85,
-         sink=("40u", "40u", "4"), sink_ua=1.25),
-    dict(name="L", note="I, x lowered further", vs=(12, 8), ycm=0.68, xcm=0.80,
-         triode=("10u", "50u"), sink=("40u", "40u", "4"), sink_ua=1.25),
+    variant("A", "first cut"),
+    variant("B", "VS raised", vs=(12, 8)),
+    variant("C", "B, y lowered", vs=(12, 8), ycm=0.68),
+    variant("D", "C, triode area / 4", vs=(12, 8), ycm=0.68, triode=("7u", "35u")),
+    variant("E", "C, triode area / 2", vs=(12, 8), ycm=0.68, triode=("10u", "50u")),
+    variant("F", "E, x lowered", vs=(12, 8), ycm=0.68, xcm=0.85, triode=("10u", "50u")),
+    variant("G", "E, sinks doubled", vs=(12, 8), ycm=0.68, triode=("10u", "50u"), sink_ua=5.0),
+    variant("H", "E, source area x 2", vs=(12, 8), ycm=0.68, triode=("10u", "50u"), source=("160u", "40u", "16")),
+    variant("I", "F, sinks halved in moderate inversion", vs=(12, 8), ycm=0.68, xcm=0.85, triode=("10u", "50u"),
+            **MODERATE),
+    variant("J", "F, sinks in moderate inversion", vs=(12, 8), ycm=0.68, xcm=0.85, triode=("10u", "50u"),
+            sink=("40u", "40u", "4")),
+    variant("K", "I, first-cut triode area", vs=(12, 8), ycm=0.68, xcm=0.85, **MODERATE),
+    variant("L", "I, x lowered further", vs=(12, 8), ycm=0.68, xcm=0.80, triode=("10u", "50u"), **MODERATE),
+    variant("M", "I, triode trimmed for 300 mV at typ (built)", vs=(12, 8), ycm=0.68, xcm=0.85,
+            triode=("10u", "54u"), **MODERATE),
 ]
 
 CORNERS = [("typ", []), ("slow", []), ("fast", []), ("fast", ["--at", "vdd=1.08"])]
@@ -102,29 +111,27 @@ def candidate_tree(candidate, folder):
         ("commonmode", "benches/commonmode.inc"))}
     text = {name: path.read_text() for name, path in paths.items()}
 
-    if "triode" in candidate:
-        w, l = candidate["triode"]
-        text["core"] = resize(text["core"], ["XMT1", "XMT2", "XMT3", "XMT4", "XMDT1", "XMDT2"], w=w, l=l)
-        text["margins"] = resize(text["margins"], ["XRT1", "XRT2", "XRT3", "XRT4"], w=w, l=l)
-    if "sink" in candidate:
-        w, l, ng = candidate["sink"]
-        text["core"] = resize(text["core"], ["XMS1", "XMS2", "XMS3", "XMS4"], w=w, l=l, ng=ng)
-        text["bias"] = resize(text["bias"], ["XMSM"], w=w, l=l, ng=ng)
-        text["bias"] = resize(text["bias"], ["XMDB"], w=f"{4 * float(w[:-1]):g}u", l=l, ng=str(4 * int(ng)))
-        text["margins"] = resize(text["margins"], ["XRS1", "XRS2", "XRS3", "XRS4"], w=w, l=l, ng=ng)
-    if "sink_ua" in candidate:
-        text["bias"] = resize(text["bias"], ["XMPN"], w=f"{2 * candidate['sink_ua']:g}u")
-    if "source" in candidate:
-        w, l, ng = candidate["source"]
-        text["cmsrc"] = resize(text["cmsrc"], ["XMP1", "XMP2"], w=w, l=l, ng=ng)
-        text["margins"] = resize(text["margins"], ["XRP1", "XRP2"], w=w, l=l, ng=ng)
-    if "vs" in candidate:
-        text["bias"] = divider(text["bias"], *candidate["vs"])
-    if "xcm" in candidate or "ycm" in candidate:
-        levels = f".param xcm={candidate.get('xcm', 0.93)} ycm={candidate.get('ycm', 0.73)}"
-        text["commonmode"], count = re.subn(r"(?m)^\.param xcm=\S+ ycm=\S+$", levels, text["commonmode"])
-        if count != 1:
-            raise TradeError("commonmode.inc holds no '.param xcm= ycm=' line")
+    w, l = candidate["triode"]
+    text["core"] = resize(text["core"], ["XMT1", "XMT2", "XMT3", "XMT4", "XMDT1", "XMDT2"], w=w, l=l)
+    text["margins"] = resize(text["margins"], ["XRT1", "XRT2", "XRT3", "XRT4"], w=w, l=l)
+
+    w, l, ng = candidate["sink"]
+    text["core"] = resize(text["core"], ["XMS1", "XMS2", "XMS3", "XMS4"], w=w, l=l, ng=ng)
+    text["core"] = resize(text["core"], ["XMDS1", "XMDS2"], l=l)
+    text["bias"] = resize(text["bias"], ["XMSM"], w=w, l=l, ng=ng)
+    text["bias"] = resize(text["bias"], ["XMDB"], w=f"{4 * float(w[:-1]):g}u", l=l, ng=str(4 * int(ng)))
+    text["margins"] = resize(text["margins"], ["XRS1", "XRS2", "XRS3", "XRS4"], w=w, l=l, ng=ng)
+    text["bias"] = resize(text["bias"], ["XMPN"], w=f"{2 * candidate['sink_ua']:g}u")
+
+    w, l, ng = candidate["source"]
+    text["cmsrc"] = resize(text["cmsrc"], ["XMP1", "XMP2"], w=w, l=l, ng=ng)
+    text["margins"] = resize(text["margins"], ["XRP1", "XRP2"], w=w, l=l, ng=ng)
+
+    text["bias"] = divider(text["bias"], *candidate["vs"])
+    levels = f".param xcm={candidate['xcm']} ycm={candidate['ycm']}"
+    text["commonmode"], count = re.subn(r"(?m)^\.param xcm=\S+ ycm=\S+$", levels, text["commonmode"])
+    if count != 1:
+        raise TradeError("commonmode.inc holds no '.param xcm= ycm=' line")
     for name, path in paths.items():
         path.write_text(text[name])
 
@@ -179,6 +186,32 @@ python3 benches/measure.py rejection $SIGNOFF_DIR/feedthrough.dat $SIGNOFF_DIR/f
 # Runs
 # ------------------------------------------------------------------------------
 
+def read_figures(runs):
+    """{figure: [value of each run]} from the 'name = number' lines of each run's logs."""
+    if not runs:
+        raise TradeError("no run folders")
+    figures = {}
+    for run in runs:
+        logs = [run / log for log in ("run.log", "post.log") if (run / log).exists()]
+        if not logs:
+            raise TradeError(f"{run}: no run.log")
+        for path in logs:
+            for match in re.finditer(r"(?m)^(\w+) = (\S+)$", path.read_text()):
+                try:
+                    figures.setdefault(match[1], []).append(float(match[2]))
+                except ValueError:
+                    raise TradeError(f"{path}: unreadable figure {match[0]!r}") from None
+    return figures
+
+
+def sample_sigma(values, count):
+    """Sample standard deviation of exactly count values."""
+    if len(values) != count:
+        raise TradeError(f"{len(values)} samples of {count}")
+    mean = sum(values) / count
+    return (sum((value - mean) ** 2 for value in values) / (count - 1)) ** 0.5
+
+
 def simulate(config, name, bench, corner, extra=()):
     """Figures of one signoff sim, {figure: [value of each run]}, read from the runs' logs."""
     command = ["signoff", "sim", str(config), bench, "--corner", corner, *extra]
@@ -186,21 +219,8 @@ def simulate(config, name, bench, corner, extra=()):
     first = done.stdout.split("\n", 1)[0]
     if done.returncode != 0 or "ngspice" in first or "gave no value" in first or "failed" in first:
         raise TradeError(f"{' '.join(command)}: {first or done.stderr.strip()}")
-    runs = sorted((ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / bench).iterdir())
-    if not runs:
-        raise TradeError(f"{' '.join(command)}: no run folders")
-    figures = {}
-    for run in runs:
-        for log in ("run.log", "post.log"):
-            path = run / log
-            if not path.exists():
-                continue
-            for match in re.finditer(r"(?m)^(\w+) = (\S+)$", path.read_text()):
-                try:
-                    figures.setdefault(match[1], []).append(float(match[2]))
-                except ValueError:
-                    raise TradeError(f"{path}: unreadable figure {match[0]!r}") from None
-    return figures
+    folder = ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / bench
+    return read_figures(sorted(folder.iterdir()) if folder.is_dir() else [])
 
 
 def evaluate(candidate):
@@ -230,10 +250,7 @@ def evaluate(candidate):
     row.update(supply_ua=figures["supply_ua"][0], phase_deg=figures["phase_deg"][0], cin_pf=figures["cin_pf"][0])
     figures = simulate(config, name, "yield", "slow", ["--samples", "40"])
     offsets = figures["offset_mv"]
-    if len(offsets) != 40:
-        raise TradeError(f"yield: {len(offsets)} samples of 40")
-    mean = sum(offsets) / len(offsets)
-    row["offset_sigma_mv"] = (sum((value - mean) ** 2 for value in offsets) / (len(offsets) - 1)) ** 0.5
+    row["offset_sigma_mv"] = sample_sigma(offsets, 40)
     row["offset_worst_mv"] = max(map(abs, offsets))
     row["yield_pass"] = sum(figures["pass"])
     figures = simulate(config, name, "feedthrough_mismatch", "slow", ["--samples", "40"])

@@ -1,0 +1,156 @@
+# ==============================================================================
+# test_records.py : tests of the trade study and crossings scripts
+# ==============================================================================
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import crossings  # noqa: E402
+import trade  # noqa: E402
+from trade import TradeError  # noqa: E402
+
+NETLIST = """* test
+XMT1 D1 XP VSS VSS sg13_lv_nmos w=14u l=70u ng=1   $ triode
+XMT2 D2 XN VSS VSS sg13_lv_nmos w=14u l=70u ng=1   $ triode
+XMT10 D3 XN VSS VSS sg13_lv_nmos w=14u l=70u ng=1  $ name with XMT1 as prefix
+"""
+
+DIVIDER = """XMDN  DB  EN  VSS VSS sg13_lv_nmos w=8u l=1u ng=2
+XR4   DT    VSREF VSS rppd w=1u l=92u b=0
+XR3   VSREF VOCM  VSS rppd w=1u l=92u b=0
+XR2   VOCM  R1    VSS rppd w=1u l=92u b=0
+XR1   R1    DB    VSS rppd w=1u l=92u b=0
+* wire estimates
+"""
+
+
+# ------------------------------------------------------------------------------
+# Netlist edits
+# ------------------------------------------------------------------------------
+
+class ResizeTest(unittest.TestCase):
+
+    def test_named_lines_only(self):
+        text = trade.resize(NETLIST, ["XMT1"], w="10u", l="54u")
+        lines = text.split("\n")
+        self.assertIn("w=10u l=54u ng=1", lines[1])
+        self.assertIn("w=14u l=70u", lines[2])
+        self.assertIn("w=14u l=70u", lines[3])
+
+    def test_missing_instance_fails(self):
+        with self.assertRaises(TradeError):
+            trade.resize(NETLIST, ["XMT4"], w="10u")
+
+    def test_missing_key_fails(self):
+        with self.assertRaises(TradeError):
+            trade.resize(NETLIST, ["XMT1"], nf="2")
+
+
+class DividerTest(unittest.TestCase):
+
+    def taps(self, text):
+        """Node at the top of each unit, from the bottom up."""
+        rows = [line.split() for line in text.split("\n") if line.startswith("XR")]
+        return [row[1] for row in sorted(rows, key=lambda row: int(row[0][2:]))]
+
+    def test_two_thirds(self):
+        text = trade.divider(DIVIDER, 12, 8)
+        taps = self.taps(text)
+        self.assertEqual(len(taps), 12)
+        self.assertEqual(taps.index("VOCM") + 1, 6)
+        self.assertEqual(taps.index("VSREF") + 1, 8)
+        self.assertEqual(taps[-1], "DT")
+        self.assertTrue(text.startswith("XMDN"))
+        self.assertTrue(text.rstrip().endswith("* wire estimates"))
+
+    def test_odd_count_or_low_tap_fails(self):
+        for units, tap in ((11, 8), (12, 6), (12, 12)):
+            with self.subTest(units=units, tap=tap), self.assertRaises(TradeError):
+                trade.divider(DIVIDER, units, tap)
+
+
+# ------------------------------------------------------------------------------
+# Figures from run logs
+# ------------------------------------------------------------------------------
+
+class ReadFiguresTest(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.root = Path(self.folder.name)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def run_folder(self, name, run_log, post_log=None):
+        folder = self.root / name
+        folder.mkdir()
+        (folder / "run.log").write_text(run_log)
+        if post_log is not None:
+            (folder / "post.log").write_text(post_log)
+        return folder
+
+    def test_values_of_each_run(self):
+        first = self.run_folder("slow_sample_1", "Note: x\nsupply_ua = 2.1e+02\n", "offset_mv = -3.5\npass = 1\n")
+        second = self.run_folder("slow_sample_2", "supply_ua = 2.2e+02\n", "offset_mv = 4.5\npass = 0\n")
+        figures = trade.read_figures([first, second])
+        self.assertEqual(figures["supply_ua"], [210.0, 220.0])
+        self.assertEqual(figures["offset_mv"], [-3.5, 4.5])
+        self.assertEqual(figures["pass"], [1.0, 0.0])
+
+    def test_garbled_or_missing_fails(self):
+        garbled = self.run_folder("typ", "supply_ua = abc\n")
+        with self.assertRaises(TradeError):
+            trade.read_figures([garbled])
+        empty = self.root / "fast"
+        empty.mkdir()
+        with self.assertRaises(TradeError):
+            trade.read_figures([empty])
+        with self.assertRaises(TradeError):
+            trade.read_figures([])
+
+
+class SampleSigmaTest(unittest.TestCase):
+
+    def test_known_answer(self):
+        # mean 5, squared deviations sum to 32 over 7 degrees of freedom
+        values = [2, 4, 4, 4, 5, 5, 7, 9]
+        self.assertAlmostEqual(trade.sample_sigma(values, 8), (32 / 7) ** 0.5, places=12)
+        self.assertAlmostEqual(trade.sample_sigma([2 * value for value in values], 8), 2 * (32 / 7) ** 0.5, places=12)
+
+    def test_wrong_count_fails(self):
+        with self.assertRaises(TradeError):
+            trade.sample_sigma([1.0, 2.0, 3.0], 40)
+
+
+# ------------------------------------------------------------------------------
+# Crossing verdicts
+# ------------------------------------------------------------------------------
+
+class ParseRowsTest(unittest.TestCase):
+
+    OUTPUT = """stability ss_1v08_cold_bcs: diff_pm_deg=82.6, cm_out_pm_deg=44.1
+row stability_diff, met on the schematic: 82.649 deg (at least 60) at ss_1v08_cold_bcs
+row stability_cm_out, missed on the schematic: 44.1 deg (at least 45) at ss_1v08_cold_bcs
+row stability_cm_out, met on the schematic: 52 deg (at least 45) at typ
+Not a sign-off.
+"""
+
+    def test_rows_of_the_corner(self):
+        rows = crossings.parse_rows(self.OUTPUT, "stability", "ss_1v08_cold_bcs")
+        self.assertEqual(rows, [("stability_diff", "met on the schematic", "82.649 deg (at least 60)"),
+                                ("stability_cm_out", "missed on the schematic", "44.1 deg (at least 45)")])
+
+    def test_no_rows_or_failed_run_is_recorded(self):
+        rows = crossings.parse_rows("SIGNOFF ERROR: deck missing\n", "wakeup", "ff_1v08_hot_wcs")
+        self.assertEqual(rows, [("wakeup", "failed to run", "SIGNOFF ERROR: deck missing")])
+        rows = crossings.parse_rows(self.OUTPUT, "stability", "ss_1v08_cold_bcs", returncode=1)
+        self.assertEqual(rows[-1][1], "failed to run")
+
+
+if __name__ == "__main__":
+    unittest.main()
