@@ -8,9 +8,10 @@ SIGNOFF   ?= signoff
 
 .PHONY: all signoff test generated clean trade crossings
 
-all: seq
+all: seq layout
 
 include rtl/Makefile.inc
+include layout/Makefile.inc
 
 # committed generated files must equal a fresh build
 generated: seq

@@ -35,10 +35,10 @@ XRS3 xdut.xcore.d3 xdut.vbn 0 margin_nmos w=40u l=40u ng=4
 XRS4 xdut.xcore.d4 xdut.vbn 0 margin_nmos w=40u l=40u ng=4
 
 * triode devices
-XRT1 xdut.xcore.d1 xp 0 margin_nmos w=10u l=54u ng=1
-XRT2 xdut.xcore.d2 xn 0 margin_nmos w=10u l=54u ng=1
-XRT3 xdut.xcore.d3 xn 0 margin_nmos w=10u l=54u ng=1
-XRT4 xdut.xcore.d4 xp 0 margin_nmos w=10u l=54u ng=1
+XRT1 xdut.xcore.d1 xp 0 margin_nmos w=10u l=54u ng=2
+XRT2 xdut.xcore.d2 xn 0 margin_nmos w=10u l=54u ng=2
+XRT3 xdut.xcore.d3 xn 0 margin_nmos w=10u l=54u ng=2
+XRT4 xdut.xcore.d4 xp 0 margin_nmos w=10u l=54u ng=2
 
 * PMOS sources
 XRP1 xdut.sp xdut.vgp vdd vdd margin_pmos w=160u l=20u ng=16

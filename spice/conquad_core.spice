@@ -9,10 +9,11 @@
 * triode quad
 * W/L 0.185 sets K for the 300 mV full scale at typ through Rf
 * 540 um2 halves the x pin capacitance of a 980 um2 device at a small offset cost
-XMT1 D1 XP VSS VSS sg13_lv_nmos w=10u l=54u ng=1                 $ W/L 0.185 sets K, 540 um2
-XMT2 D2 XN VSS VSS sg13_lv_nmos w=10u l=54u ng=1                 $ W/L 0.185 sets K, 540 um2
-XMT3 D3 XN VSS VSS sg13_lv_nmos w=10u l=54u ng=1                 $ W/L 0.185 sets K, 540 um2
-XMT4 D4 XP VSS VSS sg13_lv_nmos w=10u l=54u ng=1                 $ W/L 0.185 sets K, 540 um2
+* each drawn as two 5u fingers on opposite sides of the column centre (ng=2)
+XMT1 D1 XP VSS VSS sg13_lv_nmos w=10u l=54u ng=2                 $ W/L 0.185 sets K, 540 um2
+XMT2 D2 XN VSS VSS sg13_lv_nmos w=10u l=54u ng=2                 $ W/L 0.185 sets K, 540 um2
+XMT3 D3 XN VSS VSS sg13_lv_nmos w=10u l=54u ng=2                 $ W/L 0.185 sets K, 540 um2
+XMT4 D4 XP VSS VSS sg13_lv_nmos w=10u l=54u ng=2                 $ W/L 0.185 sets K, 540 um2
 
 * followers
 * W/L 3.3 puts D near 0.28 V at typ, 1080 um2 for offset and feedthrough
@@ -30,22 +31,13 @@ XMS3 D3 VBN VSS VSS sg13_lv_nmos w=40u l=40u ng=4                $ W/L 1 at 1.25
 XMS4 D4 VBN VSS VSS sg13_lv_nmos w=40u l=40u ng=4                $ W/L 1 at 1.25 uA, 1600 um2
 
 * dummies
-* one at each end of the triode, follower and sink rows
-XMDT1 VSS VSS VSS VSS sg13_lv_nmos w=10u l=54u ng=1              $ triode row end
-XMDT2 VSS VSS VSS VSS sg13_lv_nmos w=10u l=54u ng=1              $ triode row end
-XMDF1 VSS VSS VSS VSS sg13_lv_nmos w=10u l=18u ng=1              $ follower row end
-XMDF2 VSS VSS VSS VSS sg13_lv_nmos w=10u l=18u ng=1              $ follower row end
-XMDS1 VSS VSS VSS VSS sg13_lv_nmos w=10u l=40u ng=1              $ sink row end
-XMDS2 VSS VSS VSS VSS sg13_lv_nmos w=10u l=40u ng=1              $ sink row end
-
-* wire estimates
-* summing nodes run the length of the follower row, the sink gate line spans four sinks
-CWSP SP VSS 60f
-CWSN SN VSS 60f
-CWVBN VBN VSS 40f
-CWXP XP VSS 30f
-CWXN XN VSS 30f
-CWYP YP VSS 30f
-CWYN YN VSS 30f
+* one at each end of the triode, follower and sink columns, each the shape of
+* its column's unit
+XMDT1 VSS VSS VSS VSS sg13_lv_nmos w=5u l=54u ng=1               $ triode column end
+XMDT2 VSS VSS VSS VSS sg13_lv_nmos w=5u l=54u ng=1               $ triode column end
+XMDF1 VSS VSS VSS VSS sg13_lv_nmos w=30u l=18u ng=3              $ follower column end
+XMDF2 VSS VSS VSS VSS sg13_lv_nmos w=30u l=18u ng=3              $ follower column end
+XMDS1 VSS VSS VSS VSS sg13_lv_nmos w=10u l=40u ng=1              $ sink column end
+XMDS2 VSS VSS VSS VSS sg13_lv_nmos w=10u l=40u ng=1              $ sink column end
 
 .ends conquad_core
