@@ -51,5 +51,5 @@ XRB1 xdut.xsrc.nb xdut.vsref xdut.xsrc.sb margin_nmos w=4u l=2u ng=1
 XRB2 xdut.xsrc.nb xdut.vsref xdut.xsrc.sb margin_nmos w=4u l=2u ng=1
 
 * OTA input pair
-XRO1 xdut.xota.dn xdut.sp xdut.xota.tail margin_nmos w=40u l=2.5u ng=8
-XRO2 xdut.xota.dp xdut.sn xdut.xota.tail margin_nmos w=40u l=2.5u ng=8
+XRO1 xdut.xota.dn xdut.sp xdut.xota.tail margin_nmos w=10u l=2.5u ng=2
+XRO2 xdut.xota.dp xdut.sn xdut.xota.tail margin_nmos w=10u l=2.5u ng=2

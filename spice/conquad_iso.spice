@@ -9,7 +9,7 @@
 * Header and rail decoupling
 * ------------------------------------------------------------------------------
 xheader     VDDS PD VDD VDD      sg13_lv_pmos w=20u l=2u ng=4      $ L 2u for low off current, W for a few mV of drop
-xdecap      VSS VDDS VSS VSS     sg13_lv_nmos w=10u l=10u ng=2 m=2 $ about 2 pF against clock-edge droop
+xdecap      VSS VDDS VSS VSS     sg13_lv_nmos w=20u l=10u ng=4    $ about 2 pF against clock-edge droop
 
 * ------------------------------------------------------------------------------
 * Rail-good detector
@@ -28,23 +28,23 @@ xok_reset   rail_ok PD VSS VSS            sg13_lv_nmos w=0.5u l=0.5u ng=1  $ sma
 xgood       CLRB PD rail_ok VDD VSS       sg13g2_nor2b_1
 xhold       hold CLRB VDD VSS             sg13g2_inv_1
 * Gate the clock with PD alone. Gating it with CLRB would cut a runt edge
-* exactly at the release of the clear.
-xpd_b       pd_b PD VDD VSS               sg13g2_inv_1
-xclock      CLKS CLK pd_b VDD VSS         sg13g2_and2_1
+* exactly at the release of the clear. One NOR passes CLK inverted, so that
+* no node fed from VDD switches with CLK in power-down.
+xclock      CLKS PD CLK VDD VSS           sg13g2_nor2_1
 
 * ------------------------------------------------------------------------------
 * Clamps
 * ------------------------------------------------------------------------------
 * Sequencer outputs float while VDDS is off. Each one meets a gate whose
 * series partner is held off by CLRB or hold, so no crowbar current flows.
-* The second gate of each pair takes the first one's output and stacks two
-* off devices in power-down to halve its leakage.
+* Every active-high output is low in power-down, so no NMOS switch gate sees
+* the supply and tunnels. Each pair stacks two off devices in power-down.
 xen_b       ENB SEN CLRB VDD VSS          sg13g2_nand2_1
 xen         EN ENB hold VDD VSS           sg13g2_nor2_1
-xshort_b    SHORTB SSHORT hold VDD VSS    sg13g2_nor2_1
-xshort      SHORT SHORTB CLRB VDD VSS     sg13g2_nand2_1
-xprech_b    PRECHB SPRECH hold VDD VSS    sg13g2_nor2_1
-xprech      PRECH PRECHB CLRB VDD VSS     sg13g2_nand2_1
+xshort_b    SHORTB SSHORT CLRB VDD VSS    sg13g2_nand2_1
+xshort      SHORT SHORTB hold VDD VSS     sg13g2_nor2_1
+xprech_b    PRECHB SPRECH CLRB VDD VSS    sg13g2_nand2_1
+xprech      PRECH PRECHB hold VDD VSS     sg13g2_nor2_1
 xready_b    ready_b SREADY CLRB VDD VSS   sg13g2_nand2_1
 xready      READY ready_b hold VDD VSS    sg13g2_nor2_1
 

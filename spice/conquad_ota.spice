@@ -8,13 +8,20 @@
 .subckt conquad_ota VDD VSS SP SN GP GN OUTP OUTN CMS CMG VOCM IOTA EN ENB SHORT SHORTB PRECH PRECHB
 
 * ------------------------------------------------------------------------------
+* Header
+* ------------------------------------------------------------------------------
+* Every PMOS sits on VDDO behind one header on ENB, so that in power-down each
+* path from VDD passes this off device, and no switch sits in a signal line.
+XMH    VDDO  ENB   VDD   VDD  sg13_lv_pmos w=60u   l=2u    ng=6     $ header, 50 to 65 mV at 110 uA
+
+* ------------------------------------------------------------------------------
 * Bias line
 * ------------------------------------------------------------------------------
 * IOTA (10 uA) is the diode and gate line of every NMOS current source.
 * NMOS unit is 4u/4u (one finger) at 2 uA, so every mirror ratio is a finger count.
 * Long L holds the ratios against the spread of drain voltages.
 XMB0   IOTA  IOTA  VSS   VSS  sg13_lv_nmos w=20u   l=4u    ng=5     $ master, 5 units
-XMB1   IOTA  ENB   VSS   VSS  sg13_lv_nmos w=1u    l=0.5u  ng=1     $ power-down clamp
+XMB1   IOTA  ENB   VSS   VSS  sg13_lv_nmos w=0.15u l=0.5u  ng=1     $ power-down clamp, small against gate leakage
 
 * ------------------------------------------------------------------------------
 * First stage
@@ -22,11 +29,11 @@ XMB1   IOTA  ENB   VSS   VSS  sg13_lv_nmos w=1u    l=0.5u  ng=1     $ power-down
 * Self-cascode tail: the summing nodes follow the output common mode through Rf,
 * so tail conductance feeds an output CM loop that the CMFB must dominate.
 XM5A   TAILS IOTA  VSS   VSS  sg13_lv_nmos w=48u   l=8u    ng=8     $ tail 16 uA, lower half
-XM5B   TAIL  IOTA  TAILS VSS  sg13_lv_nmos w=192u  l=2u    ng=8     $ W/L 16x lower half, VA near 30 V
-XM1    DN    GP    TAIL  VSS  sg13_lv_nmos w=40u   l=2.5u  ng=8     $ 100 um2 for offset, weak inversion
-XM2    DP    GN    TAIL  VSS  sg13_lv_nmos w=40u   l=2.5u  ng=8     $ 100 um2 for offset, weak inversion
-XM3    DN    PL    VDD   VDD  sg13_lv_pmos w=16u   l=2u    ng=8     $ load 8 uA, twice the CMFB diode
-XM4    DP    PL    VDD   VDD  sg13_lv_pmos w=16u   l=2u    ng=8     $ load 8 uA, twice the CMFB diode
+XM5B   TAIL  IOTA  TAILS VSS  sg13_lv_nmos w=96u   l=2u    ng=8     $ W/L 8x lower half
+XM1    DN    GP    TAIL  VSS  sg13_lv_nmos w=10u   l=2.5u  ng=2     $ W/L 4 lowers TAIL for drain headroom, 25 um2
+XM2    DP    GN    TAIL  VSS  sg13_lv_nmos w=10u   l=2.5u  ng=2     $ matches XM1
+XM3    DN    PL    VDDO  VDDO sg13_lv_pmos w=16u   l=2u    ng=8     $ load 8 uA, twice the CMFB diode
+XM4    DP    PL    VDDO  VDDO sg13_lv_pmos w=16u   l=2u    ng=8     $ load 8 uA, twice the CMFB diode
 
 * ------------------------------------------------------------------------------
 * Output CMFB
@@ -47,37 +54,30 @@ XCS2   CMS   OUTN  cap_cmim w=14.1u l=14.1u                         $ 0.3 pF, by
 * Degenerate the pair so that the CM loop crosses near 3.5 MHz, below the output pole.
 * Split tails keep the degeneration free of DC drop, for headroom at slow.
 XMC5A  CS1A  IOTA  VSS   VSS  sg13_lv_nmos w=12u   l=8u    ng=2     $ tail 4 uA, matches XM5A
-XMC6A  CS1   IOTA  CS1A  VSS  sg13_lv_nmos w=48u   l=2u    ng=2     $ tail 4 uA, matches XM5B
+XMC6A  CS1   IOTA  CS1A  VSS  sg13_lv_nmos w=24u   l=2u    ng=2     $ tail 4 uA, matches XM5B
 XMC5B  CS2A  IOTA  VSS   VSS  sg13_lv_nmos w=12u   l=8u    ng=2     $ tail 4 uA, matches XM5A
-XMC6B  CS2   IOTA  CS2A  VSS  sg13_lv_nmos w=48u   l=2u    ng=2     $ tail 4 uA, matches XM5B
+XMC6B  CS2   IOTA  CS2A  VSS  sg13_lv_nmos w=24u   l=2u    ng=2     $ matches XMC6A
 XRD1   CS1   CSM   VSS  rppd w=0.5u l=38.5u b=0                     $ 20 kohm, half of degeneration
 XRD2   CSM   CS2   VSS  rppd w=0.5u l=38.5u b=0                     $ 20 kohm, half of degeneration
-XMC1   CD1   CMG   CS1   VSS  sg13_lv_nmos w=20u   l=1u    ng=4     $ wide for tail headroom at slow
-XMC2   CD2   VOCM  CS2   VSS  sg13_lv_nmos w=20u   l=1u    ng=4     $ matches XMC1
+XMC1   PL    CMG   CS1   VSS  sg13_lv_nmos w=40u   l=1u    ng=8     $ wide for tail headroom at slow
+XMC2   PLD   VOCM  CS2   VSS  sg13_lv_nmos w=40u   l=1u    ng=8     $ matches XMC1
 
 * Diode loads; PL sets the first-stage loads
-* Series PMOS switches keep an off long PMOS between each pulled-up diode line
-* and its NMOS, which would otherwise leak 16 nA/um at ff, 85 C.
-XMD    PL    PL    VDD   VDD  sg13_lv_pmos w=8u    l=2u    ng=4     $ 4 uA diode, wide to lift PL
-XMS1   CD1   ENB   PL    PL   sg13_lv_pmos w=14u   l=2u    ng=2     $ series switch, own well for drive at slow
-XMDD   PLD   PLD   VDD   VDD  sg13_lv_pmos w=8u    l=2u    ng=4     $ dummy diode, matches XMD
-XMS2   CD2   ENB   PLD   PLD  sg13_lv_pmos w=14u   l=2u    ng=2     $ series switch, matches XMS1
-XMU1   PL    EN    VDD   VDD  sg13_lv_pmos w=1u    l=0.5u  ng=1     $ power-down pull-up
-XMU2   PLD   EN    VDD   VDD  sg13_lv_pmos w=1u    l=0.5u  ng=1     $ power-down pull-up
+XMD    PL    PL    VDDO  VDDO sg13_lv_pmos w=8u    l=2u    ng=4     $ 4 uA diode, wide to lift PL
+XMDD   PLD   PLD   VDDO  VDDO sg13_lv_pmos w=8u    l=2u    ng=4     $ dummy diode, matches XMD
+XMU1   PL    EN    VDDO  VDDO sg13_lv_pmos w=1u    l=0.5u  ng=1     $ power-down pull-up
+XMU2   PLD   EN    VDDO  VDDO sg13_lv_pmos w=1u    l=0.5u  ng=1     $ power-down pull-up
 
 * ------------------------------------------------------------------------------
 * Second stage
 * ------------------------------------------------------------------------------
 * DP drives OUTP, so SN is the non-inverting input for OUTP.
-* The drivers sit on VDDO behind header XMH. DN and DP are pulled up to VDDO,
-* not VDD, because a pull-up to VDD would leak through XM1, XM2 and the tail.
-XMH    VDDO  ENB   VDD   VDD  sg13_lv_pmos w=100u  l=2u    ng=10    $ header, about 20 mV at 80 uA, slow
-XM6P   OUTP  DP    VDDO  VDD  sg13_lv_pmos w=60u   l=1u    ng=12    $ driver 40 uA, wide to lift DP
-XM6N   OUTN  DN    VDDO  VDD  sg13_lv_pmos w=60u   l=1u    ng=12    $ driver 40 uA, wide to lift DN
+XM6P   OUTP  DP    VDDO  VDDO sg13_lv_pmos w=120u  l=1u    ng=24    $ driver 40 uA, wide to lift DP
+XM6N   OUTN  DN    VDDO  VDDO sg13_lv_pmos w=120u  l=1u    ng=24    $ driver 40 uA, wide to lift DN
 XM7P   OUTP  IOTA  VSS   VSS  sg13_lv_nmos w=80u   l=4u    ng=20    $ sink 40 uA, 20 units
 XM7N   OUTN  IOTA  VSS   VSS  sg13_lv_nmos w=80u   l=4u    ng=20    $ sink 40 uA, 20 units
-XMU3   DP    EN    VDDO  VDD  sg13_lv_pmos w=1u    l=0.5u  ng=1     $ power-down pull-up
-XMU4   DN    EN    VDDO  VDD  sg13_lv_pmos w=1u    l=0.5u  ng=1     $ power-down pull-up
+XMU3   DP    EN    VDDO  VDDO sg13_lv_pmos w=1u    l=0.5u  ng=1     $ power-down pull-up
+XMU4   DN    EN    VDDO  VDDO sg13_lv_pmos w=1u    l=0.5u  ng=1     $ power-down pull-up
 
 * Miller compensation
 XRZP   DP    ZP    VSS  rppd w=1u l=42u b=0                         $ 11 kohm, zero into left half plane
@@ -121,8 +121,8 @@ CWSP   SP    VSS  15f                                               $ wire estim
 CWSN   SN    VSS  15f                                               $ wire estimate, pair gate and Rf
 CWIO   IOTA  VSS  50f                                               $ wire estimate, bias line
 CWPL   PL    VSS  10f                                               $ wire estimate, load gate line
-CWDP   DP    VSS  8f                                                $ wire estimate, driver gate
-CWDN   DN    VSS  8f                                                $ wire estimate, driver gate
+CWDP   DP    VSS  12f                                               $ wire estimate, driver gate, 24 fingers
+CWDN   DN    VSS  12f                                               $ wire estimate, driver gate, 24 fingers
 CWCM   CMS   VSS  10f                                               $ wire estimate, sense node
 CWVO   VDDO  VSS  20f                                               $ wire estimate, header rail
 CWZP   ZP    VSS  5f                                                $ wire estimate, Cc top plate
