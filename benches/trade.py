@@ -284,8 +284,32 @@ def main(argv=None):
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
         writer.writeheader()
         writer.writerows(rows)
-    print(f"trade.py: {len(rows)} candidates in {path.relative_to(ROOT)}")
+    (path.parent / "trade.md").write_text(table(rows))
+    print(f"trade.py: {len(rows)} candidates in {path.relative_to(ROOT)} and trade.md")
     return 0
+
+
+SUMMARY = [("name", "Candidate", "{}"), ("lin_slow", "Linearity slow (%)", "{:.3f}"),
+           ("lin_fast_1v08", "Linearity fast 1.08 V (%)", "{:.3f}"),
+           ("margin_core", "Least core margin (mV)", "{:.0f}"),
+           ("mf_fast_1v08", "Follower margin fast 1.08 V (mV)", "{:.0f}"), ("noise_typ", "Noise typ (uV)", "{:.0f}"),
+           ("noise_slow", "Noise slow (uV)", "{:.0f}"), ("offset_sigma_mv", "Offset sigma slow (mV)", "{:.2f}"),
+           ("yield_pass", "Yield slow (of 40)", "{:.0f}"), ("feedthrough_worst_db", "Worst feedthrough slow (dB)", "{:.1f}"),
+           ("cin_pf", "x pin C (pF)", "{:.1f}"), ("phase_deg", "x lag at 50 kHz (deg)", "{:.2f}"),
+           ("supply_ua", "Supply typ (uA)", "{:.0f}")]
+
+
+def table(rows):
+    """Markdown table of the main figures.
+
+    The least core margin is taken over the followers, sinks, triode devices
+    and sources at every corner; the loop pairs belong to other blocks.
+    """
+    for row in rows:
+        row["margin_core"] = min(value for key, value in row.items() if re.fullmatch(r"m[fstp]_\w+", key))
+    lines = ["| " + " | ".join(title for _, title, _ in SUMMARY) + " |", "|" + "---|" * len(SUMMARY)]
+    lines += ["| " + " | ".join(form.format(row[key]) for key, _, form in SUMMARY) + " |" for row in rows]
+    return "\n".join(lines) + "\n"
 
 
 if __name__ == "__main__":

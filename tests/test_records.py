@@ -127,6 +127,30 @@ class SampleSigmaTest(unittest.TestCase):
             trade.sample_sigma([1.0, 2.0, 3.0], 40)
 
 
+class TableTest(unittest.TestCase):
+
+    def row(self, name, follower, sink):
+        row = {key: 1.0 for key, _, _ in trade.SUMMARY if key not in ("name", "margin_core")}
+        row.update(name=name, mf_typ=follower, mf_fast_1v08=follower + 5, ms_slow=sink, ma_fast_1v08=-90.0,
+                   mo_typ=-80.0)
+        return row
+
+    def test_least_core_margin_skips_loop_pairs(self):
+        # the loop pairs' -90 and -80 mV belong to other blocks and are left out
+        for rows in ([self.row("A", 63.0, 107.0), self.row("B", 120.0, 41.0)],
+                     [self.row("B", 120.0, 41.0), self.row("A", 63.0, 107.0)]):
+            lines = trade.table(rows).splitlines()
+            column = lines[0].split(" | ").index("Least core margin (mV)")
+            found = {line.split(" | ")[0].strip("| "): line.split(" | ")[column] for line in lines[2:]}
+            self.assertEqual(found, {"A": "63", "B": "41"})
+
+    def test_missing_figure_fails(self):
+        row = self.row("A", 63.0, 107.0)
+        del row["noise_typ"]
+        with self.assertRaises(KeyError):
+            trade.table([row])
+
+
 # ------------------------------------------------------------------------------
 # Crossing verdicts
 # ------------------------------------------------------------------------------
