@@ -6,12 +6,12 @@
 * synchroniser and EN.  The names follow the generated netlist's instance
 * numbers, so check them whenever rtl/conquad_seq_cells.spice changes.
 
+.ic v(xseq.x004.net5)={v0} v(xseq.x004.net2)=0 v(xseq.x004.net4)={v0} v(xseq.x004.net6)=0
+.ic v(xseq.x005.net5)={v0} v(xseq.x005.net2)=0 v(xseq.x005.net4)={v0} v(xseq.x005.net6)=0
+.ic v(xseq.x006.net5)={v0} v(xseq.x006.net2)=0 v(xseq.x006.net4)={v0} v(xseq.x006.net6)=0
+.ic v(xseq.x007.net5)={v0} v(xseq.x007.net2)=0 v(xseq.x007.net4)={v0} v(xseq.x007.net6)=0
 .ic v(xseq.x008.net5)={v0} v(xseq.x008.net2)=0 v(xseq.x008.net4)={v0} v(xseq.x008.net6)=0
 .ic v(xseq.x009.net5)={v0} v(xseq.x009.net2)=0 v(xseq.x009.net4)={v0} v(xseq.x009.net6)=0
 .ic v(xseq.x010.net5)={v0} v(xseq.x010.net2)=0 v(xseq.x010.net4)={v0} v(xseq.x010.net6)=0
-.ic v(xseq.x011.net5)={v0} v(xseq.x011.net2)=0 v(xseq.x011.net4)={v0} v(xseq.x011.net6)=0
 .ic v(xseq.x012.net5)={v0} v(xseq.x012.net2)=0 v(xseq.x012.net4)={v0} v(xseq.x012.net6)=0
 .ic v(xseq.x013.net5)={v0} v(xseq.x013.net2)=0 v(xseq.x013.net4)={v0} v(xseq.x013.net6)=0
-.ic v(xseq.x014.net5)={v0} v(xseq.x014.net2)=0 v(xseq.x014.net4)={v0} v(xseq.x014.net6)=0
-.ic v(xseq.x016.net5)={v0} v(xseq.x016.net2)=0 v(xseq.x016.net4)={v0} v(xseq.x016.net6)=0
-.ic v(xseq.x017.net5)={v0} v(xseq.x017.net2)=0 v(xseq.x017.net4)={v0} v(xseq.x017.net6)=0

@@ -182,6 +182,35 @@ def settle_time(t, v, t0, band=0.01):
     return float(settled - t0)
 
 
+def first_rise(t, v, t0, level=0.0):
+    """Time after t0 at which v first rises through level; v must start below it."""
+    t, v = _series(t, v, increasing=True)
+    if not t[0] <= t0 < t[-1]:
+        raise MeasureError(f"t0 = {t0:g} s lies outside the record")
+    start = float(np.interp(t0, t, v))
+    if start >= level:
+        raise MeasureError(f"signal is already at {start:g}, not below {level:g}, at t0 = {t0:g} s")
+    after = np.nonzero(t > t0)[0]
+    above = after[v[after] >= level]
+    if len(above) == 0:
+        raise MeasureError(f"signal never rises through {level:g} after t0")
+    index = int(above[0])
+    if t[index - 1] < t0:
+        return float(_crossing(np.array([t0, t[index]]), np.array([start, v[index]]), level, 0))
+    return float(_crossing(t, v, level, index - 1))
+
+
+def error_at(t, v, t_at):
+    """Distance of v at t_at from final, the mean of the last 2%, in percent of final."""
+    t, v = _series(t, v, increasing=True)
+    if not t[0] <= t_at <= t[-1]:
+        raise MeasureError(f"{t_at:g} s lies outside the record")
+    final = float(np.mean(v[t >= t[-1] - 0.02 * (t[-1] - t[0])]))
+    if final == 0:
+        raise MeasureError("final value is zero, a relative error has no scale")
+    return abs(float(np.interp(t_at, t, v)) - final) / abs(final) * 100
+
+
 def period_average(t, v, t_start, period, periods):
     t, v = _series(t, v, increasing=True)
     grid, samples = _window(t, v, t_start, period, periods)
@@ -311,6 +340,13 @@ def _settle(record, options):
     return {"time_us": settle_time(record[options.x], record[options.y], options.t0, options.band) * 1e6}
 
 
+def _wakeup(record, options):
+    t, out = record[options.x], record[options.y]
+    ready_s = first_rise(t, record[options.ready], options.t0)
+    return {"time_us": settle_time(t, out, options.t0, options.band) * 1e6,
+            "error_at_ready_pct": error_at(t, out, ready_s)}
+
+
 def _average(record, options):
     value = period_average(record[options.x], record[options.y], options.t0, options.period, options.periods)
     return {"average_mv": value * 1e3}
@@ -415,6 +451,12 @@ def _parser():
 
     sub = kind("settle", _settle, "time_us from t0 to the last exit from the band", "time")
     sub.add_argument("--t0", type=float, default=0.0, help="start in s (default 0)")
+    sub.add_argument("--band", type=float, default=0.01, help="band as a share of final (default 0.01)")
+
+    sub = kind("wakeup", _wakeup, "time_us to settle and error_at_ready_pct at READY's rise", "time")
+    sub.add_argument("--ready", default="rdy", metavar="COL",
+                     help="READY less its threshold, rising through 0 (default rdy)")
+    sub.add_argument("--t0", type=float, required=True, help="PD's fall in s")
     sub.add_argument("--band", type=float, default=0.01, help="band as a share of final (default 0.01)")
 
     sub = kind("average", _average, "average_mv over whole periods", "time")

@@ -21,8 +21,10 @@ meas tran pd_s when v(pd)=v(half) fall=1
 let ready_us = (ready_s - pd_s) * 1e6
 print ready_us
 let out = v(outp) - v(outn)
+* READY against half the supply, rising through 0
+let rdy = v(ready) - v(half)
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup.dat out
+wrdata wakeup.dat out rdy
 .endc
 .end

@@ -7,7 +7,7 @@
 module conquad_seq #(
     parameter int SYNC_CYCLES   = 2,
     parameter int BIAS_CYCLES   = 12,
-    parameter int SETTLE_CYCLES = 20
+    parameter int SETTLE_CYCLES = 21
 ) (
     input  logic clk,
     input  logic clr_n,

@@ -152,6 +152,80 @@ class SettleTimeTest(unittest.TestCase):
 
 
 # ------------------------------------------------------------------------------
+# Wake-up: READY's rise and the output's error there
+# ------------------------------------------------------------------------------
+
+class FirstRiseTest(unittest.TestCase):
+    t = np.sort(np.concatenate((np.linspace(0, 10e-6, 401), [3.2e-6, 3.3e-6])))
+
+    def test_ramp_crossing(self):
+        # rises through 0 at 3.25 us, sampled on both sides
+        v = (self.t - 3.25e-6) * 1e6
+        self.assertAlmostEqual(measure.first_rise(self.t, v, 1e-6), 3.25e-6, delta=1e-12)
+
+    def test_level(self):
+        v = (self.t - 3.25e-6) * 1e6
+        self.assertAlmostEqual(measure.first_rise(self.t, v, 1e-6, level=0.5), 3.75e-6, delta=1e-12)
+
+    def test_first_of_two_rises(self):
+        # pulses at 2 us and 6 us, of unequal height, in either order
+        for first, second in ((1.0, 0.6), (0.6, 1.0)):
+            v = np.where((self.t >= 2e-6) & (self.t < 4e-6), first, -1.0)
+            v = np.where(self.t >= 6e-6, second, v)
+            rise = measure.first_rise(self.t, v, 1e-6)
+            self.assertGreater(rise, 1.97e-6)
+            self.assertLessEqual(rise, 2e-6)
+
+    def test_rise_before_t0_is_skipped(self):
+        v = np.where((self.t >= 0.5e-6) & (self.t < 1e-6), 1.0, -1.0)
+        v = np.where(self.t >= 7e-6, 1.0, v)
+        rise = measure.first_rise(self.t, v, 2e-6)
+        self.assertGreater(rise, 6.97e-6)
+        self.assertLessEqual(rise, 7e-6)
+
+    def test_falling_edge_fails(self):
+        # a swapped edge: high at t0, then falling
+        v = np.where(self.t < 5e-6, 1.0, -1.0)
+        with self.assertRaises(MeasureError):
+            measure.first_rise(self.t, v, 1e-6)
+
+    def test_no_rise_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.first_rise(self.t, np.full_like(self.t, -1.0), 1e-6)
+        with self.assertRaises(MeasureError):
+            measure.first_rise(self.t, (self.t - 3.25e-6) * 1e6, 20e-6)
+
+
+class ErrorAtTest(unittest.TestCase):
+    tau = 0.5e-6
+    t = np.linspace(0, 20e-6, 20001)
+
+    def test_first_order_step(self):
+        # 0 to 0.3 V from 1 us: the error at 1 us + tau * ln(50) is 2%
+        v = first_order_step(self.t, 1e-6, 0.0, 0.3, self.tau)
+        at = 1e-6 + self.tau * math.log(50)
+        self.assertAlmostEqual(measure.error_at(self.t, v, at), 2.0, delta=1e-4)
+        self.assertAlmostEqual(measure.error_at(self.t, v, 1e-6), 100.0, delta=1e-6)
+
+    def test_negative_final_and_overshoot(self):
+        # settles to -0.2 V from above, and from below after an overshoot
+        for start in (0.1, -0.5):
+            v = first_order_step(self.t, 1e-6, start, -0.2, self.tau)
+            at = 1e-6 + self.tau * math.log(10)
+            expected = abs(start + 0.2) / 0.2 * 10
+            self.assertAlmostEqual(measure.error_at(self.t, v, at), expected, delta=1e-4)
+
+    def test_bad_input_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.error_at(self.t, np.where(self.t < 4e-6, 0.3, 0.0), 5e-6)
+        v = first_order_step(self.t, 1e-6, 0.0, 0.3, self.tau)
+        with self.assertRaises(MeasureError):
+            measure.error_at(self.t, v, 25e-6)
+        with self.assertRaises(MeasureError):
+            measure.error_at(self.t, np.append(v[:-1], math.nan), 5e-6)
+
+
+# ------------------------------------------------------------------------------
 # Period averages and tones
 # ------------------------------------------------------------------------------
 
@@ -437,6 +511,25 @@ class CommandLineTest(unittest.TestCase):
         self.assertEqual(done.returncode, 0, done.stderr)
         self.assertAlmostEqual(figures["time_us"], 0.5 * math.log(75) + 0.005, delta=0.01)
 
+    def test_wakeup(self):
+        # out settles from 0 to 0.3 V with tau = 0.4 us after PD falls at 1 us,
+        # READY rises through half the supply at 3.5 us
+        t = np.linspace(0, 12e-6, 12001)
+        out = first_order_step(t, 1e-6, 0.0, 0.3, 0.4e-6)
+        rdy = np.clip((t - 3.45e-6) / 0.1e-6, 0, 1) * 1.2 - 0.6
+        record = self.write("wakeup.dat", ["time", "out", "rdy"], np.column_stack([t, out, rdy]))
+        done, figures = run_cli("wakeup", record, "--t0", "1e-6")
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertEqual(set(figures), {"time_us", "error_at_ready_pct"})
+        self.assertAlmostEqual(figures["time_us"], 0.4 * math.log(100), delta=2e-3)
+        self.assertAlmostEqual(figures["error_at_ready_pct"], 100 * math.exp(-2.5 / 0.4), delta=2e-4)
+        # READY swapped with its complement fails, and so does a missing column
+        swapped = self.write("swapped.dat", ["time", "out", "rdy"], np.column_stack([t, out, -rdy]))
+        for arguments in ((swapped, "--t0", "1e-6"), (record, "--t0", "1e-6", "--ready", "v(ready)")):
+            done, figures = run_cli("wakeup", *arguments)
+            self.assertNotEqual(done.returncode, 0)
+            self.assertEqual(figures, {})
+
     def test_f3db(self):
         done, figures = run_cli("f3db", CASES / "wrdata_ac.dat")
         self.assertEqual(done.returncode, 0, done.stderr)
@@ -546,6 +639,7 @@ class CommandLineTest(unittest.TestCase):
                                           "--y", "v(out)", "--t0", "1e-6", "--freq", "1e6", "--periods", "2"),
             "sweep as offset": ("yield", CASES / "wrdata_dc.dat", CASES / "wrdata_dc.dat", "--offset", "out"),
             "NaN": ("settle", CASES / "nan_value.dat"),
+            "garbled wake-up record": ("wakeup", CASES / "garbled_line.dat", "--t0", "1e-6"),
             "loop gain below 1": ("pm", CASES / "wrdata_ac.dat"),
             "too few points": ("tone", CASES / "wrdata_tran.dat", "--y", "v(out)",
                                "--t0", "6e-6", "--freq", "4e6", "--periods", "4"),
