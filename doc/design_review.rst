@@ -44,9 +44,10 @@ severity, the fix in the design and the bench or run that covers it.
        microseconds to charge from a loop's small output current, so the
        output settles after READY.
      - high
-     - Both gate lines are preset from replica diodes with a 100 uA boost
-       while PRECH is high.
-     - wakeup row at every corner, READY time printed beside it
+     - The sink line is preset from four sink units with a boost while PRECH
+       is high. The source line is preset from a replica of the core that
+       follows its demand (third review, F3 and F11).
+     - wakeup and ready_settled rows at every corner, wakeup_fast_low
    * - D4
      - The summing-node loop has a gain of about 50 through Rf and a pole near
        0.5 MHz at the summing nodes. An undegenerated transconductor on the
@@ -62,8 +63,10 @@ severity, the fix in the design and the bench or run that covers it.
        the supply leaves the followers too little drain voltage at full-scale
        y, and they compress the output.
      - high
-     - The summing nodes sit at 0.6 VDD and the output common mode at 0.5 VDD.
-     - linearity bench at the fast, 1.08 V crossing (crossings run)
+     - The summing nodes sit at 2/3 VDD and the output common mode at 0.5 VDD,
+       and the y common mode is 0.68 V (third review, F2).
+     - saturation_margin_low and linearity_fast_low rows, and the crossings
+       run (doc/crossings.md)
    * - D6
      - A bridge's default high level of 1.0 V leaves the kit buffers behind the
        sequencer partly on at 1.32 V.
@@ -81,9 +84,11 @@ severity, the fix in the design and the bench or run that covers it.
      - At slow, two sinks near the ends of the y sweep fall close to
        saturation and lose current in a way that is odd in x and y.
      - medium
-     - The x and y common modes sit at 0.93 V and 0.73 V, and the sinks are
-       sized for Vdsat near 0.11 V at slow.
-     - linearity row at slow, with the least sink margin printed
+     - The sinks run at 1.25 uA near moderate inversion, and the x and y
+       common modes of 0.85 V and 0.68 V come from the trade study
+       (doc/trade-study.md).
+     - saturation_margin row, whose figure includes every sink at both ends
+       of the sweep
 
 2. Second review
 ----------------
@@ -117,3 +122,158 @@ A second reading of the plan raised the cases below.
      - The core is sized from I(SP) - I(SN) = K A x y with differential x and
        y.
      - fullscale_typ row, signed OUTP - OUTN at x = y = +150 mV
+
+3. Review of the first cut
+--------------------------
+
+The first cut was reviewed by reading its netlists and by simulating it
+outside CI on the schematic. Each finding below was shown with a measured
+case. The fixes were made on the schematic and then rerun with the core
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At slow, -40 C and 1.08 V a series PMOS switch in the bias line sat at
+       threshold and starved every mirror, so IOTA was 3.5 uA and each sink
+       0.9 uA. The OTA's CMFB series switches dropped 81 mV the same way.
+     - high
+     - Every switch in a bias path has the full supply on its gate when on.
+       The reference NMOS mirror is cut at its sources on EN, the PMOS mirror
+       sits behind one header on ENB, and the CMFB series switches are gone
+       because every PMOS of the OTA sits on its headed rail.
+     - bias_currents row at every corner, and the rerun of every slow row
+   * - F2
+     - At the fast process, 85 C and 1.08 V the followers sat 47 mV inside
+       triode at full-scale y and linearity was 0.54%.
+     - high
+     - The summing nodes sit at 2/3 VDD and the y common mode is 0.68 V,
+       chosen in the trade study.
+     - saturation_margin, saturation_margin_low and linearity_fast_low rows
+   * - F3
+     - At fast with 1.08 V the wake-up took 11 to 12 us, because a fixed
+       source line preset lifted the summing nodes through Rf and the
+       summing-node loop recovered slowly. READY rose before the output was
+       within 1%.
+     - high
+     - The source line is preset from a replica of the core, and the loop's
+       sense pair stays in saturation (F13), so that it recovers at its full
+       transconductance. SETTLE_CYCLES is 21, at least 1.1 us after the
+       slowest case of the crossings.
+     - wakeup, wakeup_fast_low and ready_settled rows, and the crossings run
+   * - F4
+     - The output CMFB loop had 43.3 degrees at ss with bcs passives,
+       measured with the starved bias of F1.
+     - medium
+     - The CMFB pair and its tails were resized with the mended bias, and
+       the loop keeps at least 56 degrees at every corner and crossing.
+     - stability_cm_out row, and the crossings run
+   * - F5
+     - The feedthrough row read over 200 dB because the nominal schematic
+       cancels x exactly.
+     - medium
+     - A static deck runs 40 mismatch samples at slow, each against its own
+       full scale. Followers and triode devices are common-centroid in the
+       drawn core.
+     - feedthrough_mismatch row
+   * - F6
+     - Power-down was 214 nA at fast against 200 nA.
+     - high
+     - PRECH and SHORT are low in power-down, every ENB pull-down of the
+       bias and the OTA is 0.15u/0.5u, the PMOS mirrors sit behind headers,
+       and NMOS series cuts on EN keep the summing-node loop's mirrors off
+       the pulled-up gate line. The current is attributed by device in
+       doc/notes/bias-powerdown-leakage.md.
+     - powerdown row
+   * - F7
+     - Noise was 118 uV at typ and 129 uV at slow, mostly from the PMOS
+       sources.
+     - medium
+     - The trade study lowered the core current and the sinks' current and
+       transconductance, and kept the sources' area, since a larger source
+       loses its drain headroom at slow.
+     - noise row, doc/trade-study.md
+   * - F8
+     - The triode devices put about 27 pF on each x pin, which lags x by
+       0.5 degrees at 50 kHz through 1 kohm.
+     - medium
+     - The triode devices are 10u/54u, 540 um2 in place of 980 um2.
+     - xinput bench, function rows, doc/trade-study.md
+   * - F9
+     - At fast the sink master sat deep in weak inversion, and the sinks
+       carried 9 to 12% more than it.
+     - medium
+     - The sinks are 40u/40u at 1.25 uA, nearer moderate inversion, and the
+       master's copy is trimmed 4% long for the sinks' higher drains.
+     - bias_currents row
+   * - F10
+     - The plan's area and gain formula did not match the built core.
+     - low
+     - The drawn core gives its area, and the core is sized from
+       K A x y.
+     - conquad_core.area_um2 in the drawn core's sign-off, fullscale_typ row
+
+4. Review of plan revision 3
+----------------------------
+
+A further reading of the revised plan found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F11
+     - A replica preset can't be exact, since each uA of imbalance moves a
+       summing node by about 0.2 V through Rf. A replica under a header that
+       the sources lack, without the Rf current and with its follower's drain
+       far from VS, reads about 10% high.
+     - high
+     - The replica source sits on VGP with no switch in its gate loop, its
+       drain is held near VS by a follower loop, and its triode devices and
+       followers take the input pins. The Rf current is stood in for by a
+       fixed 0.24 uA, which is within about 0.5% of the source current at
+       every corner. The preset only shortens the excursion and the loop
+       finishes the settling.
+     - wakeup rows at every corner, and the crossings run
+   * - F12
+     - A dead-zone booster on the summing-node loop overshoots or
+       limit-cycles.
+     - high
+     - No booster. The loop's sense pair was brought out of triode, which
+       gives it 3 to 10 times its former large-signal current at the same
+       transconductance, and the rows hold without a class-AB output.
+     - stability_cm_in row, wakeup rows
+   * - F13
+     - With VS at 2/3 VDD the loop's sense pair sat about 90 mV inside
+       triode at fast and 1.08 V, because its diode loads pinned its drains.
+     - medium
+     - The loads are wide and long, near weak inversion, so that their Vsg
+       sits near threshold.
+     - saturation_margin and saturation_margin_low rows
+   * - F14
+     - With VDD ramping over 100 us and PD low, READY rises while VDD still
+       ramps.
+     - medium
+     - PD must stay high until VDD is within its range, as a condition of
+       READY. A 100 us ramp at typ gave READY at 61.8 us with VDD at 0.74 V
+       (doc/notes/seq-ready-supply-ramp.md).
+     - the recorded ramp run
+   * - F15
+     - The extracted core's devices are renumbered, so margins read from
+       device parameters can't run in CI.
+     - medium
+     - Every margin is taken from node voltages against the Vdsat of a kit
+       replica in the bench at the same terminal voltages.
+     - saturation_margin rows on the extracted core

@@ -169,11 +169,22 @@ Not a sign-off.
         self.assertEqual(rows, [("stability_diff", "met on the schematic", "82.649 deg (at least 60)"),
                                 ("stability_cm_out", "missed on the schematic", "44.1 deg (at least 45)")])
 
-    def test_no_rows_or_failed_run_is_recorded(self):
+    def test_corner_bound_rows_are_left_out(self):
+        rows = crossings.parse_rows(self.OUTPUT, "stability", "ss_1v08_cold_bcs", skip={"stability_cm_out"})
+        self.assertEqual([row[0] for row in rows], ["stability_diff"])
+
+    def test_no_rows_is_recorded_as_failed(self):
         rows = crossings.parse_rows("SIGNOFF ERROR: deck missing\n", "wakeup", "ff_1v08_hot_wcs")
         self.assertEqual(rows, [("wakeup", "failed to run", "SIGNOFF ERROR: deck missing")])
-        rows = crossings.parse_rows(self.OUTPUT, "stability", "ss_1v08_cold_bcs", returncode=1)
+        rows = crossings.parse_rows(self.OUTPUT, "stability", "ss_1v08_cold_bcs",
+                                    skip={"stability_diff", "stability_cm_out"})
         self.assertEqual(rows[-1][1], "failed to run")
+
+    def test_corner_bound_rows_of_the_configuration(self):
+        names = crossings.corner_bound_rows([ROOT / "signoff" / "conquad.limits.toml"])
+        self.assertIn("function_typ", names)
+        self.assertIn("powerdown", names)
+        self.assertNotIn("linearity", names)
 
 
 if __name__ == "__main__":
