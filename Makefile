@@ -18,6 +18,7 @@ generated: seq
 	git diff --exit-code -- $(SEQ_CELLS)
 
 signoff: all
+	$(SIGNOFF) run signoff/conquad_core.toml
 	$(SIGNOFF) run signoff/conquad.toml
 
 test:

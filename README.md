@@ -33,7 +33,7 @@ The blocks and their connections are shown below.
         | 4 sinks         |   VS loop ---+   +-----/\/\/--||-----+
         +-----------------+
                  ^ VBN
-   IBIAS --> conquad_bias (mirrors, VS, VOCM, presets) <-- EN
+   IBIAS --> conquad_bias (mirrors, VS, VOCM, sink preset) <-- EN
    PD, CLK --> conquad_iso (switched rail, clock gate, clamps) <--> conquad_seq
                  --> EN, SHORT, PRECH, READY
 ```
@@ -46,18 +46,21 @@ and each output carries 2 pF.
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 V to 1.32 V, one supply for the analog blocks and the sequencer |
-| XP, XN | input | reference x, common mode 0.93 V, ±75 mV a side at full scale |
-| YP, YN | input | signal y, common mode 0.73 V, ±75 mV a side at full scale |
+| XP, XN | input | reference x, common mode 0.85 V, ±75 mV a side at full scale |
+| YP, YN | input | signal y, common mode 0.68 V, ±75 mV a side at full scale |
 | OUTP, OUTN | output | product, common mode 0.5·VDD, +300 mV at x = y = +150 mV at typical |
 | IBIAS | input | 10 µA reference current into the pin, path opened in power-down |
 | PD | input | power-down, active high, asynchronous |
-| CLK | input | 10 MHz sequencer clock, gated off inside while PD is high |
-| READY | output | high once the wake-up sequence has counted out |
+| CLK | input | 10 MHz sequencer clock, gated off inside while PD is high; the sequencer counts its falling edges |
+| READY | output | high once the wake-up sequence has counted out, with the output within 1% of final |
 
-The summing nodes sit at 0.6·VDD. Each triode device is sized for a full-scale
-difference current of 1.41 µA at typical, which Rf of 212 kΩ turns into the
-nominal 300 mV output (304 mV in the linearity bench of the CI run). Each sink
-carries 2.5 µA.
+The summing nodes sit at 2/3·VDD. Each triode device (10u/54u) is sized for the
+nominal 300 mV output at typical through Rf of 212 kΩ, and each sink carries
+1.25 µA. doc/trade-study.md gives the study behind these sizes and levels.
+PD must stay high until VDD is within 1.08 V to 1.32 V, because the sequencer
+counts its fixed sequence from the release of its rail-good detector near
+0.7 V and READY can otherwise rise while VDD still ramps
+(doc/notes/seq-ready-supply-ramp.md). All offsets are untrimmed.
 
 ## 3. Results
 
@@ -98,7 +101,9 @@ design machine and is not part of this repository. Only a run whose last line
 is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
 list of open items, signoff/pending.
 
-The main job builds everything from source and runs the sign-off:
+The main job builds everything from source, the drawn core included, and
+runs the sign-off of both configurations, signoff/conquad_core.toml (the
+drawn core, kind analog) and signoff/conquad.toml (the macro, kind models):
 
     make signoff
 
@@ -107,7 +112,10 @@ The project's own tests run with:
     make test
 
 CI runs both through `.ci/run`, which also installs what they use and prints
-signoff/pending.
+signoff/pending. Two records take too long for CI and are make targets whose
+tables are quoted in doc/: `make trade` (the core trade study,
+doc/trade-study.md) and `make crossings` (the shortest benches at the corner
+crossings, doc/crossings.md). `make layout-png` redraws the layout plot.
 
 ## 5. Repository
 
@@ -117,7 +125,8 @@ The repository is laid out as listed below.
 |---|---|
 | spice/ | one SPICE subcircuit a block, and the two tops |
 | rtl/ | the sequencer and its synthesis onto kit cells |
-| benches/ | ngspice decks and their measurement module |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | the design review table and the design notes |
-| tests/ | tests of the measurement code, with their input files |
+| layout/ | the drawn core's Magic script and its plot script |
+| benches/ | ngspice decks, their measurement module, the trade study and the crossings run |
+| signoff/ | the sign-off configurations, the locked limits and the open items |
+| doc/ | the design review table, the trade study, the crossings record, the design notes and the layout plot |
+| tests/ | tests of the measurement and record code with their input files, and planted faults |

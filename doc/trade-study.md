@@ -6,7 +6,7 @@
 
 ## 1. Choice
 
-The core runs its sinks at 1.25 uA under triode devices of 10u/54u, so the follower-to-core current ratio r is about 0.06 to 0.1 (the triode current is 12 to 22 uA a branch over the corners). The x and y common modes are 0.85 V and 0.68 V, a gap of 0.17 V, and the summing nodes sit at 2/3 of VDD. The followers stay 60u/18u and the PMOS sources 160u/20u. This is candidate M below, which is candidate I with its triode length trimmed from 50 um to 54 um so that the full scale at typical is 300 mV.
+The core runs its sinks at 1.25 uA under triode devices of 10u/54u, so the follower-to-core current ratio r is about 0.1 at typical and 0.07 to 0.14 over the corners. The triode devices carry 9 to 19 uA each at full-scale x and y (operating points of a scratch deck of the analog top, which is not kept in the project). The x and y common modes are 0.85 V and 0.68 V, a gap of 0.17 V, and the summing nodes sit at 2/3 of VDD. The followers stay 60u/18u and the PMOS sources 160u/20u. This is candidate M below, which is candidate I with its triode length trimmed from 50 um to 54 um so that the full scale at typical is 300 mV.
 
 ## 2. Method
 
@@ -55,7 +55,7 @@ The table below is build/trade/trade.md of `make trade` run on commit d3585bc. T
 Linearity is far inside the 1% limit wherever every core device keeps its margin (0.10% or less), so r is not needed for linearity and the choice turns on noise, offset and headroom.
 
 - VS at 0.6 VDD leaves the followers 50 mV inside triode at fast with 1.08 V (A), which costs 0.59% of linearity there. VS at 2/3 VDD alone leaves them 18 mV (B). Lowering the y common mode by 50 mV (C) gives 64 mV and lowers the core current.
-- A smaller triode device cuts the x pin capacitance and the 50 kHz lag, which enters the function row through the cos 60 degree factor as about 1.7% per degree. A quarter of the area (D) costs 1.2 mV of offset sigma and 2 dB of worst feedthrough, and half the area (E) costs about a fifth of that. Half the area was taken.
+- A smaller triode device cuts the x pin capacitance and the 50 kHz lag, which enters the function row through the cos 60 degree factor as about 1.7% per degree. A quarter of the area (D) costs 1.5 mV of offset sigma and 1.9 dB of worst feedthrough against C, and half the area (E) costs 0.5 mV and 0.8 dB. Half the area was taken.
 - A lower x common mode (F, L) lowers the triode current and with it the sources' current and noise. At 0.80 V (L) the triode devices keep only 34 mV below saturation at slow, so 0.85 V was taken.
 - More sink current (G) raises noise and offset, because the sinks' transconductance feeds the summing nodes. Sinks of the same area at half the current and a quarter of the W/L (I) lower noise by 5% and offset sigma by 0.9 mV against F, and bring the sink master out of deep weak inversion.
 - Doubling the sources' length (H) lowers noise by 18%, but their Vdsat leaves them without drain headroom at fast with 1.08 V and starves the followers. The sources stay 160u/20u.
