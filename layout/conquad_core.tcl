@@ -166,7 +166,8 @@ foreach device $sink_order {
 # Columns alternate D-net (outer left, inner right) and summing node.  The
 # D-net straps run at the centre band, the summing-node straps at the top band
 # and the gate straps on the bottom gate strip.  Order 1423 3241 centres every
-# follower and balances the second moments as for the sinks.
+# follower.  With two units a device their second moments can't be equal, so
+# a curved gradient is not cancelled here as it is in the sinks.
 
 set follow_order {0 1 4 2 3 3 2 4 1 0}
 set follow_drain {1 SP 2 SP 3 SN 4 SN}
@@ -202,8 +203,8 @@ foreach device $follow_order {
 # Triode quad: 8 halves of 5u/54u, two per device
 # ------------------------------------------------------------------------------
 # Order MT1 MT4 MT2 MT3 MT3 MT2 MT4 MT1 centres every device on the column,
-# so that MT1/MT4 and MT2/MT3 match device by device, and balances the second
-# moments as for the sinks.
+# so that MT1/MT4 and MT2/MT3 match device by device under a linear gradient.
+# As in the followers, two units a device leave the second moments unequal.
 
 set triode_order {0 1 4 2 3 3 2 4 1 0}
 set triode_input {1 XP 2 XN 3 XN 4 XP}
