@@ -172,8 +172,9 @@ extracted.
      - The output CMFB loop had 43.3 degrees at ss with bcs passives,
        measured with the starved bias of F1.
      - medium
-     - The CMFB pair and its tails were resized with the mended bias, and
-       the loop keeps at least 56 degrees at every corner and crossing.
+     - The CMFB series switches, which added a pole inside the loop, are gone
+       (F1). With the mended bias the loop keeps at least 56 degrees at every
+       corner and crossing, and the error amplifier's gain was not lowered.
      - stability_cm_out row, and the crossings run
    * - F5
      - The feedthrough row read over 200 dB because the nominal schematic

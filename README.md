@@ -108,7 +108,7 @@ The drawn core (signoff/conquad_core.toml) ends in SIGNOFF PASS in the same run,
 | Core alone, extracted: I(SP) - I(SN) with x at full scale and y swept over +/-150 mV, summing nodes held at 0.6 VDD; worst deviation from the best-fit line as a share of full scale | at most 1 | 0.10948 | % | fast | met |
 | Core alone, extracted: linearity of I(SP) - I(SN) as in the locked row, summing nodes held at the built level of 2/3 VDD | at most 1 | 0.11267 | % | fast | met |
 
-The core measures 23,348 um2 (about 114 um by 205 um, doc/conquad_core_layout.png) and carries 2.2 pF of extracted wiring, most of it on the sink gate line VBN. Its sinks and followers are interdigitated so that every device shares the column's centroid, with a dummy at each column end and a substrate ring round every unit. A scratch KLayout script, which is not kept, found every N+ point within 5.4 um of a tie; the project's own rule script for LU.b and the wide-metal rules is still open (signoff/pending). The triode quad is one column, MT1 MT4 MT2 MT3 MT3 MT2 MT4 MT1, rather than two rows, because two rows of two halves a device can centre each x phase only as a pair. With two units a device, the followers' and the triode devices' second moments are not equal, so only a linear gradient cancels there.
+The core measures 23,348 um2 (about 114 um by 205 um, doc/conquad_core_layout.png) and carries 2.2 pF of extracted wiring, most of it on the sink gate line VBN. Its sinks and followers are interdigitated so that every device shares the column's centroid, with a dummy at each column end and a substrate ring round every unit. A scratch KLayout script, which is not kept, found every N+ point within 5.4 um of a tie. The project's own rule script for LU.b and the wide-metal rules is still open (signoff/pending). The triode quad is one column, MT1 MT4 MT2 MT3 MT3 MT2 MT4 MT1, rather than two rows, because two rows of two halves a device can centre each x phase only as a pair. With two units a device, the followers' and the triode devices' second moments are not equal, so only a linear gradient cancels there.
 
 In the make trade run of doc/trade-study.md (candidate M, the built core), the x pin capacitance is 14.3 pF at typical, including the source preset's replica, and the x input lags by 0.26 degrees at 50 kHz through 1 kohm. The untrimmed output offset sigma there is 5.2 mV over 40 samples at slow, on the schematic core.
 
