@@ -64,7 +64,7 @@ counts its fixed sequence from the release of its rail-good detector near
 
 ## 3. Results
 
-The figures below are the sign-off's spec/table.md of the CI run (`.ci/run` on a clean clone of commit 6036426 with an empty HOME, 15 minutes). In every macro row the core is its extracted layout, and the other blocks are schematics with estimated wire loads, which signoff labels "on the schematic" because not every block is drawn. The yield row is simulated on the extracted core too. Offsets are untrimmed. Rows that are not measured yet are on signoff/pending.
+The figures below are the sign-off's spec/table.md of the CI run (`.ci/run` on a clean clone of commit dfc1e6a with an empty HOME, 14 minutes). In every macro row the core is its extracted layout, and the other blocks are schematics with estimated wire loads, which signoff labels "on the schematic" because not every block is drawn. The yield row is simulated on the extracted core too. Offsets are untrimmed. Rows that are not measured yet are on signoff/pending.
 
 | Row | Limit | Worst | Unit | At | Status |
 |---|---|---|---|---|---|
