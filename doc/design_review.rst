@@ -54,8 +54,9 @@ severity, the fix in the design and the bench or run that covers it.
        gate line crosses over with under 20 degrees of phase margin.
      - medium
      - The loop's transconductor is degenerated and divided down to about
-       3.4 uS. The stability bench of the CI run gives a crossover of 0.25 to
-       0.27 MHz with 63 to 64 degrees of phase margin.
+       3.4 uS. The stability bench of the CI run in README section 3 gives 74
+       to 79 degrees of phase margin at the three corners, and the crossings
+       run at least 70.6 degrees.
      - stability_cm_in row, loop broken at the source gate line with the
        output CMFB closed
    * - D5
