@@ -10,6 +10,13 @@
 
 .control
 noise v(outp,outn) VYD dec 20 100 10k
+
+* spectrum for the datasheet plot
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat onoise_spectrum
+
 setplot noise2
 let output_uvrms = onoise_total * 1e6
 print output_uvrms

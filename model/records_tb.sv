@@ -1,0 +1,88 @@
+// =============================================================================
+// records_tb.sv : long model records, y sweep and two sines
+// =============================================================================
+
+`timescale 1ns / 1ps
+
+// +mode=sweep writes the settled output at each y from -150 mV to +150 mV
+// with x at full scale. +mode=sines drives x = A cos(wt) and y = A cos(wt -
+// phase) at +freq_hz and writes the output every +step_ns for +periods
+// periods after 20 settling periods.
+module records_tb;
+
+    real    vdd      = 1.2;
+    real    xcm      = 0.85;
+    real    ycm      = 0.68;
+    real    x        = 0.0;
+    real    y        = 0.0;
+    real    ibias    = 10.0e-6;
+    real    outp;
+    real    outn;
+    logic   pd       = 1'b1;
+    logic   clk      = 1'b0;
+    logic   ready;
+
+    real    amplitude = 0.15;
+    real    freq_hz   = 50.0e3;
+    real    phase_deg = 60.0;
+    real    step_ns   = 10.0;
+    integer periods   = 20;
+    integer points    = 301;
+    string  mode      = "sweep";
+
+    real    pi = 3.14159265358979;
+    real    t0;
+    integer index;
+
+    conquad dut (
+        .vdd   (vdd),
+        .vss   (0.0),
+        .xp    (xcm + x / 2.0),
+        .xn    (xcm - x / 2.0),
+        .yp    (ycm + y / 2.0),
+        .yn    (ycm - y / 2.0),
+        .ibias (ibias),
+        .pd    (pd),
+        .clk   (clk),
+        .outp  (outp),
+        .outn  (outn),
+        .ready (ready)
+    );
+
+    always #50 clk = !clk;
+
+    initial begin
+        if ($value$plusargs("mode=%s", mode)) ;
+        if ($value$plusargs("freq_hz=%f", freq_hz)) ;
+        if ($value$plusargs("phase_deg=%f", phase_deg)) ;
+        if ($value$plusargs("periods=%d", periods)) ;
+        if ($value$plusargs("points=%d", points)) ;
+        if ($value$plusargs("step_ns=%f", step_ns)) ;
+
+        #1000 pd = 1'b0;
+        wait (ready === 1'b1);
+        #1000;
+
+        if (mode == "sweep") begin
+            x = amplitude;
+            $display("y out");
+            for (index = 0; index < points; index = index + 1) begin
+                y = -amplitude + 2.0 * amplitude * index / (points - 1);
+                #(20 * conquad_params::TAU_NS);
+                $display("%.9e %.9e", y, outp - outn);
+            end
+        end else begin
+            t0 = $realtime;
+            $display("time out");
+            while ($realtime - t0 <= (20 + periods) * 1.0e9 / freq_hz + step_ns) begin
+                x = amplitude * $cos(2.0 * pi * freq_hz * ($realtime - t0) * 1.0e-9);
+                y = amplitude * $cos(2.0 * pi * freq_hz * ($realtime - t0) * 1.0e-9 - phase_deg * pi / 180.0);
+                if ($realtime - t0 >= 20 * 1.0e9 / freq_hz)
+                    $display("%.9e %.9e", ($realtime - t0) * 1.0e-9, outp - outn);
+                #(step_ns);
+            end
+        end
+        $finish;
+    end
+
+endmodule
