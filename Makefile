@@ -43,23 +43,26 @@ crossings: all
 # ------------------------------------------------------------------------------
 # Each bench runs under a configuration named plots, so that its run folders
 # don't collide with sign-off's. signoff sim exits 1 where a row bound to
-# another corner is judged at this one, so its exit status is not used.
-# plots.py fails on any record that a run did not write.
+# another corner is judged at this one, so its exit status is not used, and
+# cp stops the target on any record that a run did not write.
 
-PLOT_CONFIG := $(BUILD_DIR)/plots/plots.toml
+PLOT_CONFIG  := $(BUILD_DIR)/plots/plots.toml
+PLOT_RUNS    := $(BUILD_DIR)/signoff/plots.sim
+PLOT_RECORDS := $(BUILD_DIR)/plots/records
 
 plots: all
-	mkdir -p $(BUILD_DIR)/plots/runs
+	rm -rf $(PLOT_RECORDS)
+	mkdir -p $(PLOT_RECORDS)
 	{ echo 'name = "plots"'; cat signoff/conquad.toml; } > $(PLOT_CONFIG)
 	for corner in typ slow fast; do \
 	    $(SIGNOFF) sim $(PLOT_CONFIG) linearity --corner $$corner > $(BUILD_DIR)/plots/linearity_$$corner.log || true; \
+	    cp $(PLOT_RUNS).linearity/spec/linearity/$$corner/linearity.dat $(PLOT_RECORDS)/linearity_$$corner.dat; \
 	done
 	$(SIGNOFF) sim $(PLOT_CONFIG) wakeup --corner typ > $(BUILD_DIR)/plots/wakeup.log || true
+	cp $(PLOT_RUNS).wakeup/spec/wakeup/typ/wakeup.dat $(PLOT_RECORDS)/wakeup_typ.dat
 	$(SIGNOFF) sim $(PLOT_CONFIG) noise --corner typ > $(BUILD_DIR)/plots/noise.log || true
-	for bench in linearity wakeup noise; do \
-	    ln -sfn ../../signoff/plots.sim.$$bench/spec/$$bench $(BUILD_DIR)/plots/runs/$$bench; \
-	done
-	$(PYTHON) doc/plots.py $(BUILD_DIR)/plots/runs
+	cp $(PLOT_RUNS).noise/spec/noise/typ/noise.dat $(PLOT_RECORDS)/noise_typ.dat
+	$(PYTHON) doc/plots.py $(PLOT_RECORDS)
 
 clean:
 	rm -rf $(BUILD_DIR)

@@ -3,7 +3,8 @@
 # plots.py : datasheet plots from the benches' records
 # ==============================================================================
 # Generates doc/transfer.png, doc/linearity_error.png, doc/wakeup.png and
-# doc/noise.png (make plots) from the records of signoff sim runs.
+# doc/noise.png (make plots) from the records of signoff sim runs, copied
+# into one folder as BENCH_CORNER.dat.
 import argparse
 import pathlib
 import sys
@@ -41,7 +42,7 @@ def linearity_plots(runs, out_dir):
     fig_t, ax_t = figure()
     fig_e, ax_e = figure()
     for corner, label in CORNERS:
-        record = read_wrdata(runs / "linearity" / corner / "linearity.dat")
+        record = read_wrdata(runs / f"linearity_{corner}.dat")
         y, out = record["v-sweep"], record["out"]
         slope, intercept = fit_line(y, out)
         error = (out - (slope * y + intercept)) / abs(slope * FULL_SCALE) * 100
@@ -58,32 +59,39 @@ def linearity_plots(runs, out_dir):
 
 
 def wakeup_plot(runs, out_dir):
-    record = read_wrdata(runs / "wakeup" / "typ" / "wakeup.dat")
+    record = read_wrdata(runs / "wakeup_typ.dat")
     t, out, ready = record["time"], record["out"], record["rdy"]
+    # the bench records READY less half the supply
+    ready = ready + 0.6
     fig, axes = figure()
-    axes.plot(t * 1e6, out * 1e3, label="OUTP - OUTN (mV)")
-    axes.plot(t * 1e6, ready * 1e3 / 4, label="READY (scaled)")
-    axes.axvline(1.0, color="grey", linewidth=0.8, linestyle="--")
-    axes.text(1.05, 0.95, "PD falls", transform=axes.get_xaxis_transform(), fontsize=8, va="top")
+    axes.plot(t * 1e6, out * 1e3, label="OUTP - OUTN")
     axes.set_xlabel("time (us)")
-    axes.set_ylabel("mV")
-    axes.legend(fontsize=8, loc="center right")
+    axes.set_ylabel("OUTP - OUTN (mV)")
+    axes.set_xlim(0, 6)
+    axes.axvline(1.0, color="grey", linewidth=0.8, linestyle="--")
+    axes.text(1.05, 0.5, "PD falls", transform=axes.get_xaxis_transform(), fontsize=8)
+    right = axes.twinx()
+    right.plot(t * 1e6, ready, color="tab:orange", label="READY")
+    right.set_ylabel("READY (V)")
+    right.set_ylim(-0.1, 1.5)
+    lines = axes.get_lines()[:1] + right.get_lines()
+    axes.legend(lines, [line.get_label() for line in lines], fontsize=8, loc="center right")
     save(fig, out_dir / "wakeup.png")
 
 
 def noise_plot(runs, out_dir):
-    record = read_wrdata(runs / "noise" / "typ" / "noise.dat")
+    record = read_wrdata(runs / "noise_typ.dat")
     f, density = record["frequency"], record["onoise_spectrum"]
     fig, axes = figure()
-    axes.loglog(f, density * 1e9)
+    axes.loglog(f, density * 1e6)
     axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("output noise (nV/sqrt(Hz))")
+    axes.set_ylabel("output noise density (uV/sqrt(Hz))")
     save(fig, out_dir / "noise.png")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet plots")
-    parser.add_argument("runs", help="folder holding BENCH/CORNER/ run folders")
+    parser.add_argument("runs", help="folder holding BENCH_CORNER.dat records")
     parser.add_argument("--out", default=str(ROOT / "doc"))
     options = parser.parse_args(argv)
     runs, out_dir = pathlib.Path(options.runs), pathlib.Path(options.out)

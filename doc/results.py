@@ -15,7 +15,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ["typ", "slow", "fast"]
-MARKER = re.compile(r"(<!-- results (\S+) (full|worst) -->\n)(.*?)(<!-- end results -->)", re.DOTALL)
+MARKER = re.compile(r"(<!-- results (\S+) (full|worst|model) -->\n)(.*?)(<!-- end results -->)", re.DOTALL)
 STATUS = {"pass": "met", "fail": "missed", "pending": "open, listed"}
 
 # where each row's figure comes from, beyond the core's extraction
@@ -149,7 +149,52 @@ def worst_table(rows, values, status):
     return lines
 
 
+# model bench figures: printed name, label, unit
+MODEL_FIGURES = [
+    ("core_gm_ua_per_v2", "core gain, I(SP) - I(SN) over x*y", "uA/V^2"),
+    ("c3", "cubic term C3", "1/V^2"),
+    ("rf_kohm", "feedback resistor Rf", "kohm"),
+    ("cf_pf", "feedback capacitor Cf", "pF"),
+    ("ota_gain_db", "OTA open-loop gain", "dB"),
+    ("ota_unity_mhz", "OTA unity-gain frequency", "MHz"),
+    ("tau_ns", "output time constant TAU_NS", "ns"),
+    ("model_gain", "model DC conversion gain K(1 + C3 y^2)", "1/V"),
+    ("transistor_gain", "transistors' DC conversion gain", "1/V"),
+    ("gain_error_pct", "difference, percent of the transistors'", "%"),
+]
+
+
+def printed_figures(path):
+    """name = number lines that a command bench printed."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ResultsError(f"{path}: {error.strerror}") from None
+    figures = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)$", text, flags=re.MULTILINE):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise ResultsError(f"{path}: {name} = {value} is not a number") from None
+    return figures
+
+
+def model_table(runs_spec):
+    corners = {corner: printed_figures(runs_spec / "model" / corner / "command.log") for corner in CORNERS}
+    lines = ["| Parameter or figure | typ | slow | fast | Unit |", "|---|---|---|---|---|"]
+    for name, label, unit in MODEL_FIGURES:
+        cells = []
+        for corner in CORNERS:
+            if name not in corners[corner]:
+                raise ResultsError(f"model run at {corner} printed no {name}")
+            cells.append(number(corners[corner][name]))
+        lines.append(f"| {label} | " + " | ".join(cells) + f" | {unit} |")
+    return lines
+
+
 def tables(runs, name, form):
+    if form == "model":
+        return model_table(runs / name / "spec")
     rows = load_rows(ROOT / "signoff" / f"{name}.toml")
     values = load_values(runs / name / "spec" / "values.csv")
     status = load_status(runs / name / "report.json")

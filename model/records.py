@@ -84,7 +84,7 @@ def main(argv=None):
     np.savetxt(folder / "linearity.txt", np.column_stack([y, out]), header="y out")
     error, full_scale, offset = linearity(y, out, FULL_SCALE)
     dc_product = float(np.interp(FULL_SCALE, y, out))
-    lines += ["Linearity, 301 points of y over +/-150 mV with x at full scale:", "",
+    lines += ["The linearity over 301 points of y within +/-150 mV, with x at full scale, is given below.", "",
               "| Figure | Value |", "|---|---|",
               f"| worst deviation from the best-fit line | {error:.4f} % |",
               f"| full scale of the best-fit line | {full_scale * 1e3:.2f} mV |",
@@ -95,7 +95,7 @@ def main(argv=None):
                                     "+step_ns=20"), ["time", "out"])
     start = t[0]
     average = period_average(t, out, start, 20e-6, 200)
-    lines += ["Output spectrum over 200 periods, two 150 mV sines at 50 kHz and 60 degrees:", "",
+    lines += ["The output spectrum over 200 periods of two 150 mV sines at 50 kHz, 60 degrees apart, is given below.", "",
               "| Component | Amplitude |", "|---|---|", f"| DC | {average * 1e3:.3f} mV |"]
     for harmonic in HARMONICS:
         amplitude = tone_amplitude(t, out, start, 50e3 * harmonic, 200 * harmonic)
@@ -103,8 +103,9 @@ def main(argv=None):
     lines.append("")
 
     # main function at other phases and frequencies
-    lines += ["Main function, DC average against half the DC product times cos(phase), "
-              f"DC product {dc_product * 1e3:.2f} mV. The error is in percent of half the DC product:", "",
+    lines += ["The main function at other phases and frequencies is given below, as the DC average's "
+              f"distance from half the DC product ({dc_product * 1e3:.2f} mV) times cos(phase), in percent "
+              "of half the DC product.", "",
               "| Frequency | " + " | ".join(f"{phase} deg" for phase in PHASES_DEG) + " |",
               "|---|" + "---|" * len(PHASES_DEG)]
     for frequency in FREQUENCIES_HZ:

@@ -79,6 +79,17 @@ class Inputs(unittest.TestCase):
             with self.assertRaises(results.ResultsError):
                 results.load_status(path)
 
+    def test_printed_figures(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "command.log"
+            path.write_text("gain_error_pct = 0.0105\nc3 = -0.25\nnoise line\n")
+            self.assertEqual(results.printed_figures(path), {"gain_error_pct": 0.0105, "c3": -0.25})
+            path.write_text("c3 = 0.1x\n")
+            with self.assertRaises(results.ResultsError):
+                results.printed_figures(path)
+            with self.assertRaises(results.ResultsError):
+                results.printed_figures(pathlib.Path(folder) / "missing.log")
+
     def test_document_without_markers_fails(self):
         with self.assertRaises(results.ResultsError):
             results.rewrite("# no tables here\n", pathlib.Path("build/signoff"))

@@ -64,53 +64,24 @@ counts its fixed sequence from the release of its rail-good detector near
 
 ## 3. Results
 
-The figures below are the sign-off's spec/table.md of the CI run (`.ci/run` on a clean clone of commit dfc1e6a with an empty HOME, 14 minutes). In every macro row the core is its extracted layout, and the other blocks are schematics with estimated wire loads, which signoff labels "on the schematic" because not every block is drawn. The yield row is simulated on the extracted core too. Offsets are untrimmed. Rows that are not measured yet are on signoff/pending.
+doc/datasheet.md is the macro's datasheet: pins, operating conditions, every
+row at every corner with its source, inputs, supply current, wake-up, noise,
+offsets, the real-number model, the sequencer, layout and area, with its
+plots. The table below gives each row's worst figure from the CI run
+(`.ci/run` on a clean clone of commit CI_COMMIT with an empty HOME, CI_MINUTES
+minutes), written by doc/results.py from the run's report. In every macro row
+the core is its extracted layout and the other blocks are schematics with
+estimated wire loads. Offsets are untrimmed. Open items are on
+signoff/pending.
 
-| Row | Limit | Worst | Unit | At | Status |
-|---|---|---|---|---|---|
-| Linearity: x at full scale, y swept over +/-150 mV, worst deviation from the best-fit line as a share of full scale | at most 1 | 0.11309 | % | fast | met on the schematic |
-| Reference feedthrough: x a full-scale 100 kHz sine, y zero, the 100 kHz output below full scale | at least 40 | 112.41 | dB | fast | met on the schematic |
-| Integrated differential output noise, 100 Hz to 10 kHz, x at full scale, y zero (.noise estimate) | at most 200 | 113.02 | uV | slow | met on the schematic |
-| Wake-up: PD falling to the output within 1% of its final value, x and y at full-scale DC | at most 5 | 1.9721 | us | slow | met on the schematic |
-| Power-down supply current | at most 200 | 70.441 | nA | fast | met on the schematic |
-| Share of 40 fixed-seed mismatch samples with untrimmed output offset at most 20 mV at x = y = 0 and linearity at most 1.5% | at least 0.95 | 1 |  | slow, mean of 40 samples | met on the schematic |
-| Active supply current | at most 400 | 218.12 | uA | typ | met on the schematic |
-| Model DC conversion gain against the transistors, x at full scale, y at +/-75 mV | at most 3 | - | % | - | not measured |
-| Main function at typical: two 150 mV 50 kHz sines 60 degrees apart, averaged DC output against half the DC product times cos 60 | at most 5 | 1.4587 | % | typ | met on the schematic |
-| Main function at every corner: two 150 mV 50 kHz sines 60 degrees apart, averaged DC output against half the DC product times cos 60 | at most 5 | 1.6613 | % | fast | met on the schematic |
-| Phase margin of the differential loop through the rppd feedback | at least 60 | 78.594 | deg | fast | met on the schematic |
-| Phase margin of the OTA output common-mode feedback loop | at least 45 | 56.716 | deg | fast | met on the schematic |
-| Phase margin of the summing-node common-mode loop that sets the PMOS source current | at least 45 | 73.996 | deg | typ | met on the schematic |
-| Sequencer self-checking bench around the model: failed checks | at most 0 | - |  | - | not measured |
-| Reset test: outputs unknown after reset | at most 0 | - |  | - | not measured |
-| Sequencer routed by the kit's stock OpenROAD flow: DRC and routing violations | at most 0 | - |  | - | not measured |
-| Worst setup slack at the slow and fast corners with 5% derate | at least 0 | - | ns | - | not measured |
-| Worst hold slack at the slow and fast corners with 5% derate | at least 0 | - | ns | - | not measured |
-| Linearity at typical, stretch | at most 0.5 | 0.092479 | % | typ | met on the schematic (stretch) |
-| Bandwidth from y to the output, stretch | at least 1 | 1.6548 | MHz | slow | met on the schematic (stretch) |
-| Signed differential output at x = y = +150 mV, best-fit line | at least 270, at most 330 | 304.17 | mV | typ | met on the schematic |
-| Rail-up from every sequencer flop set: clock cycles from the clear's release to READY | at least 32 | 34.071 | cycles | typ | met on the schematic |
-| VDD ramp with PD low from every sequencer flop set: clock cycles from the clear's release to READY | at least 32 | 34.71 | cycles | typ | met on the schematic |
-| Least saturation margin of the core, source, VS-loop pair and OTA pair devices over the y sweep | at least 30 | 76.605 | mV | slow | met on the schematic |
-| Least saturation margin at the fast corner with the supply at 1.08 V | at least 30 | 60.685 | mV | fast vdd=1.08 | met on the schematic |
-| Linearity at the fast corner with the supply at 1.08 V | at most 1 | 0.10268 | % | fast vdd=1.08 | met on the schematic |
-| Reference feedthrough of each of 40 mismatch samples, static bias, against its own full scale | at least 40 | 51.579 | dB | slow sample 9 | met on the schematic |
-| Worst of IOTA, ICM and a core sink's current against nominal | at most 10 | 5.6429 | % | fast | met on the schematic |
-| Wake-up at the fast corner with the supply at 1.08 V | at most 5 | 2.0618 | us | fast vdd=1.08 | met on the schematic |
-| Output's distance from its final value at READY's rise, in percent of final | at most 1 | 0.20723 | % | fast | met on the schematic |
+<!-- results conquad worst -->
+<!-- end results -->
 
-The locked feedthrough row holds the macro without mismatch, where only the extracted core's wiring breaks the cancellation of x. The feedthrough_mismatch row gives the figure that bears on silicon, 51.6 dB for the worst of 40 samples at slow.
+The drawn core's own configuration, signoff/conquad_core.toml, adds DRC, LVS
+and the rows below on the extracted core and its GDS.
 
-The drawn core (signoff/conquad_core.toml) ends in SIGNOFF PASS in the same run, with no DRC error, an LVS match and its rows on the extracted netlist, as listed below.
-
-| Row | Limit | Worst | Unit | At | Status |
-|---|---|---|---|---|---|
-| Core alone, extracted: I(SP) - I(SN) with x at full scale and y swept over +/-150 mV, summing nodes held at 0.6 VDD; worst deviation from the best-fit line as a share of full scale | at most 1 | 0.10948 | % | fast | met |
-| Core alone, extracted: linearity of I(SP) - I(SN) as in the locked row, summing nodes held at the built level of 2/3 VDD | at most 1 | 0.11267 | % | fast | met |
-
-The core measures 23,348 um2 (about 114 um by 205 um, doc/conquad_core_layout.png) and carries 2.2 pF of extracted wiring, most of it on the sink gate line VBN. Its sinks and followers are interdigitated so that every device shares the column's centroid, with a dummy at each column end and a substrate ring round every unit. A scratch KLayout script, which is not kept, found every N+ point within 5.4 um of a tie. The project's own rule script for LU.b and the wide-metal rules is still open (signoff/pending). The triode quad is one column, MT1 MT4 MT2 MT3 MT3 MT2 MT4 MT1, rather than two rows, because two rows of two halves a device can centre each x phase only as a pair. With two units a device, the followers' and the triode devices' second moments are not equal, so only a linear gradient cancels there.
-
-In the make trade run of doc/trade-study.md (candidate M, the built core), the x pin capacitance is 14.3 pF at typical, including the source preset's replica, and the x input lags by 0.26 degrees at 50 kHz through 1 kohm. The untrimmed output offset sigma there is 5.2 mV over 40 samples at slow, on the schematic core.
+<!-- results conquad_core worst -->
+<!-- end results -->
 
 ## 4. Set-up
 
@@ -130,10 +101,23 @@ The project's own tests run with:
     make test
 
 CI runs both through `.ci/run`, which also installs what they use and prints
-signoff/pending. Two records take too long for CI and are make targets whose
-tables are quoted in doc/: `make trade` (the core trade study,
-doc/trade-study.md) and `make crossings` (the shortest benches at the corner
-crossings, doc/crossings.md). `make layout-png` redraws the layout plot.
+signoff/pending. Records that take too long for CI are make targets whose
+tables are quoted in doc/, as listed below.
+
+| Target | Record |
+|---|---|
+| make trade | the core trade study, doc/trade-study.md |
+| make crossings | the shortest benches at the corner crossings, doc/crossings.md |
+| make model-records | long records on the real-number model, doc/model-records.md |
+| make model-params | the typical corner's model parameters, model/conquad_params.sv |
+| make plots | the datasheet's plots from the benches' records, doc/*.png |
+| make layout-png | the layout plot, doc/conquad_core_layout.png |
+| make flow | the sequencer through the kit's OpenROAD flow, build/flow |
+
+`make plots` needs matplotlib, which the CI job does not use.
+doc/results.py rewrites the results tables of README.md and doc/datasheet.md
+from a finished sign-off run (`python3 doc/results.py build/signoff README.md
+doc/datasheet.md`).
 
 ## 5. Repository
 
@@ -143,8 +127,11 @@ The repository is laid out as listed below.
 |---|---|
 | spice/ | one SPICE subcircuit a block, and the two tops |
 | rtl/ | the sequencer and its synthesis onto kit cells |
-| layout/ | the drawn core's Magic script and its plot script |
+| tb/ | the sequencer's self-checking bench around the model and its reset test |
+| model/ | the real-number model, its characterisation from block runs and its long records |
+| flow/ | the sequencer's OpenROAD flow settings, constraints and figures |
+| layout/ | the drawn core's Magic script, the own rule script and the plot script |
 | benches/ | ngspice decks, their measurement module, the trade study and the crossings run |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
-| doc/ | the design review table, the trade study, the crossings record, the design notes and the layout plot |
+| doc/ | the datasheet and its plots, the design review table, the trade study, the crossings and model records, the design notes |
 | tests/ | tests of the measurement and record code with their input files, and planted faults |

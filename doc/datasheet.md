@@ -1,0 +1,312 @@
+<!-- ========================================================================== -->
+<!-- datasheet.md : CONQUAD multiplier macro datasheet                           -->
+<!-- ========================================================================== -->
+
+# CONQUAD four-quadrant analog multiplier
+
+## 1. Description
+
+CONQUAD is a four-quadrant analog multiplier macro on IHP SG13G2 for an
+impedance-sensing chip. The chip's sine excitation drives x, the sensor's
+response drives y, and the differential output carries k·x·y. Averaged over
+whole periods, the output gives the in-phase part of the response. The macro
+runs from one supply of 1.08 V to 1.32 V over -40 °C to 85 °C and uses sg13_lv
+MOS devices, rppd resistors and cap_cmim capacitors only.
+
+The core is a linear-region multiplier with source-follower drain injection.
+Four NMOS in triode carry x on their gates. Four NMOS followers, each with its
+own current sink, are driven by y and set the triode drains, and their drains
+deliver the triode currents to two summing nodes. The cross-coupled quad
+cancels the square terms, so the difference current is K·A·x·y, where K is the
+triode devices' transconductance factor and A the followers' source gain. A
+fully differential two-stage Miller OTA with continuous-time common-mode
+feedback and rppd feedback resistors holds the summing nodes at virtual
+ground, and PMOS current sources set by a second common-mode loop supply the
+core's common-mode current. A SystemVerilog sequencer on its own switched rail
+brings the macro out of power-down.
+
+All offsets are untrimmed. The macro has no trim or calibration input.
+
+## 2. Block diagram
+
+The blocks and their connections are shown below.
+
+```
+        XP XN                                   Rf, Cf (rppd, cap_cmim)
+          |                                  +-----/\/\/--||-----+
+   YP YN  v                      VDD         |                   |
+     |  +-----------------+   conquad_cmsrc -+--[ conquad_ota ]--+-- OUTP
+     +->| conquad_core    |-- SP ------------+--[ 2-stage     ]--+-- OUTN
+        | 4 triode NMOS   |-- SN ------------+--[ Miller,CMFB ]  |
+        | 4 followers     |              ^   |                   |
+        | 4 sinks         |   VS loop ---+   +-----/\/\/--||-----+
+        +-----------------+
+                 ^ VBN
+   IBIAS --> conquad_bias (mirrors, VS, VOCM, sink preset) <-- EN
+   PD, CLK --> conquad_iso (switched rail, clock gate, clamps) <--> conquad_seq
+                 --> EN, SHORT, PRECH, READY
+```
+
+The blocks are listed below with the file that holds each.
+
+| Block | File | Function |
+|---|---|---|
+| conquad_core | spice/conquad_core.spice, layout/conquad_core.tcl | triode quad, followers, sinks and dummies, drawn and extracted |
+| conquad_cmsrc | spice/conquad_cmsrc.spice | PMOS sources of the summing nodes and their common-mode loop, source-line preset |
+| conquad_ota | spice/conquad_ota.spice | two-stage Miller OTA, output CMFB, feedback network, output short |
+| conquad_bias | spice/conquad_bias.spice | IBIAS mirrors, VS and VOCM divider, sink bias, power-down cuts |
+| conquad_iso | spice/conquad_iso.spice | sequencer rail header, rail-good detector, clock gate, output clamps |
+| conquad_seq | rtl/conquad_seq.sv | wake-up sequencer |
+
+## 3. Pins
+
+The macro's pins are listed below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 V to 1.32 V, one supply for the analog blocks and the sequencer |
+| XP, XN | input | reference x, common mode 0.85 V, ±75 mV a side at full scale |
+| YP, YN | input | signal y, common mode 0.68 V, ±75 mV a side at full scale |
+| OUTP, OUTN | output | product, common mode 0.5·VDD |
+| IBIAS | input | 10 µA reference current into the pin, path opened in power-down |
+| PD | input | power-down, active high, asynchronous |
+| CLK | input | 10 MHz sequencer clock, gated off while PD is high; the sequencer counts its falling edges |
+| READY | output | high once the wake-up sequence has counted out |
+
+## 4. Operating conditions
+
+The macro is specified under the conditions below. Every figure of this
+datasheet was simulated with them.
+
+| Parameter | Value |
+|---|---|
+| Supply VDD | 1.08 V to 1.32 V |
+| Temperature | -40 °C to 85 °C |
+| Full scale, x and y | ±150 mV differential each |
+| Output at x = y = +150 mV, typical | +300 mV differential nominal (304 mV simulated) |
+| Source impedance of every analog input | 1 kΩ |
+| Load on each output | 2 pF |
+| IBIAS | 10 µA from a PMOS mirror |
+| CLK | 10 MHz, 10 ns edges |
+
+The three corners of the sign-off are listed below. Passives move with the
+process.
+
+| Corner | MOS | Resistors, capacitors | VDD | Temperature |
+|---|---|---|---|---|
+| typ | tt | typical | 1.2 V | 27 °C |
+| slow | ss | wcs | 1.08 V | -40 °C |
+| fast | ff | bcs | 1.32 V | 85 °C |
+
+Full scale at a corner other than typical means the best-fit output at x and
+y full scale. It is 304 mV at typical, 500 mV at slow and 203 mV at fast,
+because the triode devices' transconductance and the rppd feedback resistors
+both move with the corner.
+
+PD must stay high until VDD is within its range. The sequencer counts its
+fixed sequence from the release of its rail-good detector, so on a slow supply
+ramp with PD low READY can rise while VDD still ramps (section 9).
+
+## 5. Electrical characteristics
+
+The table below holds every row of the sign-off at every corner, from the CI
+run named in the README. The Source column gives the netlist behind each
+figure. Macro rows simulate the drawn core as extracted by Magic, with the
+other blocks as schematics with estimated wire loads, and signoff labels them
+"on the schematic" for that reason. Stretch rows gate nothing.
+
+<!-- results conquad full -->
+<!-- end results -->
+
+The drawn core's own configuration gives the rows below, on its extracted
+netlist and its GDS.
+
+<!-- results conquad_core worst -->
+<!-- end results -->
+
+## 6. Transfer and linearity
+
+The transfer curves at the three corners are shown below, with x at full
+scale and y swept over ±150 mV. The second plot gives each curve's distance
+from its best-fit line in percent of that corner's full scale. Both come from
+the linearity bench with the extracted core (make plots).
+
+![Transfer curves at the three corners](transfer.png)
+
+![Linearity error at the three corners](linearity_error.png)
+
+## 7. Inputs
+
+Each input pin sees its 1 kΩ source and its capacitance to AC ground, which
+delays x and y against each other. The main function reads this lag through
+the cos 60° factor, at about 1.7% per degree. The figures below come from the
+xinput bench (`signoff sim signoff/conquad.toml xinput --corner C`, on the
+commit that adds this datasheet).
+
+| Corner | x pin capacitance | x lag at 50 kHz | y pin capacitance | y lag at 50 kHz |
+|---|---|---|---|---|
+| typ | 14.5 pF | 0.260° | 4.89 pF | 0.088° |
+| slow | 14.3 pF | 0.258° | 4.96 pF | 0.089° |
+| fast | 14.7 pF | 0.264° | 4.89 pF | 0.088° |
+
+The x capacitance includes the triode gates of the source-line preset's
+replica, about 13% of it.
+
+## 8. Supply current
+
+The active supply current is 218 µA at typical, and 216 µA to 221 µA over the
+three corners in the xinput runs above. In power-down (PD high, CLK running)
+the macro draws 70 nA at 1.32 V, 85 °C and the fast process, against the
+limit of 200 nA. The power-down figure is read from a transient with the
+sequencer as kit cells on its switched rail, because a co-simulated sequencer
+draws no supply current.
+
+## 9. Wake-up
+
+After PD falls, the rail-good detector releases the sequencer's clear within
+0.1 µs to 0.25 µs, and the sequencer counts CLK's falling edges. Two edges
+later EN rises: the bias and the OTA start with the outputs shorted and the
+summing nodes precharged. Twelve edges after that, SHORT and PRECH fall and
+the output settles, and 21 edges later READY rises. The table below gives the
+events of the wake-up bench (x and y at +150 mV DC, CI run of section 5) in µs
+after PD falls.
+
+| Event | typ | slow | fast |
+|---|---|---|---|
+| SHORT and PRECH fall | 1.50 | 1.60 | 1.50 |
+| output within 1% of its final value | 1.75 | 1.97 | 1.86 |
+| READY rises | 3.60 | 3.70 | 3.60 |
+
+At READY the output lies within 0.21% of its final value at every corner. The
+wake-up at the fast process, 85 °C and 1.08 V takes 2.06 µs. The plot below
+shows the typical run.
+
+![Wake-up at typical](wakeup.png)
+
+On a 100 µs VDD ramp with PD low, READY rose with VDD at 0.74 V and the output
+98.8% off its final value (doc/notes/seq-ready-supply-ramp.md). PD must
+therefore be held high until VDD is in range.
+
+## 10. Noise
+
+The integrated differential output noise from 100 Hz to 10 kHz, with x at full
+scale and y zero, is 100 µV rms at typical and 113 µV rms at slow. It is an
+estimate from .noise in the ready state, since ngspice has no periodic noise
+analysis. The output noise density at typical is shown below.
+
+![Output noise density at typical](noise.png)
+
+## 11. Offset and mismatch
+
+All offsets are untrimmed. The figures below come from fixed-seed mismatch
+runs of 40 samples at the slow corner.
+
+| Figure | Value | Run |
+|---|---|---|
+| Output offset sigma at x = y = 0 | 5.2 mV | make trade, candidate M, schematic core |
+| Samples with offset at most 20 mV and linearity at most 1.5% | 40 of 40 | yield row, CI run, extracted core |
+| Worst reference feedthrough of 40 samples, each against its own full scale | see feedthrough_mismatch in section 5 | CI run, extracted core |
+
+The nominal macro cancels x exactly, so its feedthrough row reads only what
+the extracted core's wiring leaves. Mismatch of the triode and follower
+devices sets the feedthrough that bears on silicon.
+
+## 12. Real-number model
+
+model/conquad.sv is a SystemVerilog real-number model of the macro, pin for
+pin. Its output difference is
+
+    vout = K·x·y·(1 + C3·y²) + OFFSET + FEEDTHROUGH·x
+
+through one pole of time constant TAU_NS. The outputs sit at VOCM·VDD while
+EN is low or SHORT and PRECH are high, and the sequencer inside the model is
+rtl/conquad_seq.sv itself, behind the same clear and clock gate as
+conquad_iso. The parameters come from block simulations at each corner
+(model/characterise.py): the core schematic alone with its summing nodes
+held at 2/3 VDD for K and C3, the feedback network alone for Rf and Cf, and
+the OTA alone for its open-loop gain and unity-gain frequency. Then
+
+    K = (I(SP) - I(SN)) / (x·y) · Rf · A / (1 + A)
+    TAU_NS = Rf·Cf + 1 / (2π·f1)
+
+OFFSET and FEEDTHROUGH are zero, as in the nominal schematic; their mismatch
+values are in section 11. The model bench then runs the model in Icarus and
+the analog top with the extracted core at x full scale and y at ±75 mV, and
+compares the two DC conversion gains. The table below gives the parameters
+and the agreement at each corner from the CI run.
+
+<!-- results conquad model -->
+<!-- end results -->
+
+Because the model is characterised on the core's schematic while the
+transistors use the drawn core, the row also holds the drawn core to its
+schematic within 3%.
+
+model/conquad_params.sv holds the typical corner's parameters and is
+regenerated with `make model-params`. Records too long for CI run on the
+model with `make model-records`; doc/model-records.md quotes them.
+
+## 13. Sequencer
+
+The sequencer is one SystemVerilog module with an asynchronous clear on PD, a
+two-flop synchroniser, and outputs EN, SHORT, PRECH and READY straight from
+flops. Its counts are SYNC_CYCLES = 2, BIAS_CYCLES = 12 and SETTLE_CYCLES =
+21. It runs inside ngspice through d_cosim in every macro bench, and as kit
+cells in the power-down and rail-up benches.
+
+Its self-checking bench (tb/conquad_seq_tb.sv) runs around the model in
+Icarus and checks the order and cycle counts of the outputs, PD raised in
+every phase, CLK stopped and restarted, and READY only with the model's
+output within 1% of final. The reset test counts unknown outputs after the
+clear on the RTL and on the kit-cell netlist. The kit's stock OpenROAD flow
+routes the sequencer at the kit's slow (1.08 V, 125 °C) and fast (1.32 V,
+-40 °C) Liberty corners with a 5% derate. The kit has no cell Liberty at the
+macro's own corners. The rows logic_bench, logic_reset, flow_violations,
+flow_setup and flow_hold in section 5 give the results.
+
+## 14. Layout and area
+
+The drawn core is placed by a Magic script from the kit's device generators
+(layout/conquad_core.tcl) and passes the kit's DRC and LVS. Sinks and
+followers are interdigitated so that every matched pair shares a centroid,
+each column ends in a dummy, and a substrate ring surrounds every unit. The
+triode quad is one column, MT1 MT4 MT2 MT3 MT3 MT2 MT4 MT1. With two units a
+device, the followers' and triode devices' second moments are not equal, so
+only a linear gradient cancels there. The project's own rule script
+(layout/rules.py) measures LU.b and the wide-metal spacing rules on the GDS,
+since the kit's deck misses a long device with one distant tap.
+
+![Drawn core](conquad_core_layout.png)
+
+The drawn core measures 23,348 µm² (about 114 µm by 205 µm) for 15,300 µm² of
+gate area. The other blocks are not drawn. The estimate below scales each
+block's device area by the core's ratio of drawn area to gate area (1.53),
+takes twice the body area for the resistors (heads and spacing) and 1.3 times
+the plate area for the capacitors, and adds 20% for wiring between blocks.
+
+| Block | MOS gate area | rppd body | cap_cmim plates | Estimated area |
+|---|---|---|---|---|
+| conquad_core | 15,300 µm² | | | 23,348 µm² (drawn) |
+| conquad_cmsrc | 11,120 µm² | 240 µm² | 1,332 µm² | 19,200 µm² |
+| conquad_ota | 2,174 µm² | 2,348 µm² | 2,260 µm² | 11,000 µm² |
+| conquad_bias | 8,916 µm² | 920 µm² | | 15,500 µm² |
+| conquad_iso | 244 µm² | | 196 µm² | 600 µm² |
+| conquad_seq | 45 kit cells | | | 1,500 µm² at 60% use |
+| wiring | | | | 14,200 µm² |
+| whole macro | | | | about 85,000 µm² (0.085 mm²) |
+
+## 15. Verification
+
+The sign-off command `signoff` runs every row above at each corner, with
+40-sample mismatch runs where matching matters, and requires DRC, LVS and
+extraction of the drawn core. Four planted faults, each a patch applied to a
+copy of the project, show that the sign-off sees a slip of each kind.
+
+| Fault | Where | Caught by |
+|---|---|---|
+| a triode gate on the other x phase | spice/conquad_core.spice | the model row, as the model's gain moves past 3% |
+| an exchanged CMFB error pair | spice/conquad_ota.spice | the full-scale row, as the output common mode latches |
+| a release before the bias count | rtl/conquad_seq.sv | the sequencer bench |
+| a dummy gate left unconnected | layout/conquad_core.tcl | LVS of the drawn core |
+
+Open items are listed in signoff/pending, which CI prints.
