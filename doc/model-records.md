@@ -9,9 +9,10 @@
 The records below are too long for CI and run on the real-number model
 (model/conquad.sv) with the typical corner's parameters of
 model/conquad_params.sv. They were made by `make model-records`
-(model/records.py, model/records_tb.sv) on commit b5f5e3e, which writes them
-to build/model/records.md. The model's DC gain agrees with the transistors
-within 0.02% at typical in the model bench of that commit.
+(model/records.py, model/records_tb.sv) on commit dc644af, which writes them
+to build/model/records.md. In the model bench run by `make model-params` on
+commit b5f5e3e, the model's DC gain agreed with the transistors within 0.011%
+at typical.
 
 The model holds the product, its cubic term in y and one output pole. It has
 no lag between the x and y inputs and no offset or feedthrough on the nominal
