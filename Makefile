@@ -11,6 +11,7 @@ SIGNOFF   ?= signoff
 all: seq layout
 
 include rtl/Makefile.inc
+include tb/Makefile.inc
 include layout/Makefile.inc
 include flow/Makefile.inc
 include model/Makefile.inc

@@ -22,6 +22,7 @@ Y_POINT = 0.075
 VSHARE_OUT = 6 / 12
 IBIAS_NOMINAL = 10e-6
 RAIL_DETECT_V = 0.5
+CLEAR_DELAY_NS = 150.0
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
@@ -104,12 +105,14 @@ def parameters(core_g1, core_g3, rf, cf, ota_gain, ota_unity_hz):
         "VOCM": VSHARE_OUT,
         "IBIAS_NOMINAL": IBIAS_NOMINAL,
         "RAIL_DETECT_V": RAIL_DETECT_V,
+        "CLEAR_DELAY_NS": CLEAR_DELAY_NS,
     }
 
 
 def package(values, corner):
     """The conquad_params package for one corner."""
-    units = {"K": "V^-1", "C3": "V^-2", "OFFSET": "V", "TAU_NS": "ns", "IBIAS_NOMINAL": "A", "RAIL_DETECT_V": "V"}
+    units = {"K": "V^-1", "C3": "V^-2", "OFFSET": "V", "TAU_NS": "ns", "IBIAS_NOMINAL": "A", "RAIL_DETECT_V": "V",
+             "CLEAR_DELAY_NS": "ns"}
     lines = [
         "// " + "=" * 77,
         "// conquad_params.sv : model parameters at the " + corner + " corner",
@@ -122,8 +125,8 @@ def package(values, corner):
     ]
     for name, value in values.items():
         unit = units.get(name, "")
-        text = f"    localparam real {name:<13} = {value:.6g};"
-        lines.append(f"{text:<48}// {unit}".rstrip() if unit else text)
+        text = f"    localparam real {name:<14} = {value:.6g};"
+        lines.append(f"{text:<49}// {unit}".rstrip() if unit else text)
     lines += ["endpackage", ""]
     return "\n".join(lines)
 

@@ -32,21 +32,28 @@ module conquad
     // -------------------------------------------------------------------------
     // Clear, clock gate and sequencer
     // -------------------------------------------------------------------------
-    logic rail_ok;
-    logic clr_n;
-    logic start = 1'b1;
-    logic clk_gated;
-    logic en;
-    logic shorting;
-    logic prech;
+    logic    rail_ok;
+    logic    clr_n;
+    logic    clk_gated;
+    logic    en;
+    logic    shorting;
+    logic    prech;
+    logic    start    = 1'b1;
+    logic    released = 1'b0;
+    realtime pd_fell  = 0.0;
 
-    assign rail_ok   = (vdd - vss) > RAIL_DETECT_V;
     // A clear held low from time zero raises no negedge, and the flops would
     // stay unknown. Hold it released for the first 1 ns, as the co-simulation
     // top does.
     initial #1 start = 1'b0;
 
-    assign clr_n     = (!pd && rail_ok) || start;
+    // The clear is held for CLEAR_DELAY_NS after each PD fall, as the
+    // rail-good detector of conquad_iso holds it. The output step below
+    // renews released.
+    always @(negedge pd) pd_fell = $realtime;
+
+    assign rail_ok   = (vdd - vss) > RAIL_DETECT_V;
+    assign clr_n     = (!pd && rail_ok && released) || start;
     assign clk_gated = !(clk || pd);
 
     conquad_seq sequencer (
@@ -88,6 +95,7 @@ module conquad
     end
 
     always #(STEP_NS) begin
+        released = !pd && ($realtime - pd_fell >= CLEAR_DELAY_NS);
         if (!en || shorting || prech || ibias < 0.5 * IBIAS_NOMINAL)
             vout = 0.0;
         else

@@ -6,12 +6,13 @@
 `timescale 1ns / 1ps
 
 package conquad_params;
-    localparam real K             = 13.4995;    // V^-1
-    localparam real C3            = 0.109502;   // V^-2
-    localparam real OFFSET        = 0;          // V
-    localparam real FEEDTHROUGH   = 0;
-    localparam real TAU_NS        = 88.93;      // ns
-    localparam real VOCM          = 0.5;
-    localparam real IBIAS_NOMINAL = 1e-05;      // A
-    localparam real RAIL_DETECT_V = 0.5;        // V
+    localparam real K              = 13.4995;    // V^-1
+    localparam real C3             = 0.109502;   // V^-2
+    localparam real OFFSET         = 0;          // V
+    localparam real FEEDTHROUGH    = 0;
+    localparam real TAU_NS         = 88.93;      // ns
+    localparam real VOCM           = 0.5;
+    localparam real IBIAS_NOMINAL  = 1e-05;      // A
+    localparam real RAIL_DETECT_V  = 0.5;        // V
+    localparam real CLEAR_DELAY_NS = 150;        // ns
 endpackage

@@ -165,7 +165,8 @@ class Model(unittest.TestCase):
 
     def run_model(self, k, c3, offset, feedthrough):
         values = {"K": k, "C3": c3, "OFFSET": offset, "FEEDTHROUGH": feedthrough, "TAU_NS": 50.0,
-                  "VOCM": 0.5, "IBIAS_NOMINAL": 10e-6, "RAIL_DETECT_V": 0.5}
+                  "VOCM": 0.5, "IBIAS_NOMINAL": 10e-6, "RAIL_DETECT_V": 0.5,
+                  "CLEAR_DELAY_NS": 150.0}
         with tempfile.TemporaryDirectory() as folder:
             folder = pathlib.Path(folder)
             (folder / "conquad_params.sv").write_text(characterise.package(values, "test"))

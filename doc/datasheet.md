@@ -219,9 +219,10 @@ pin. Its output difference is
     vout = K·x·y·(1 + C3·y²) + OFFSET + FEEDTHROUGH·x
 
 through one pole of time constant TAU_NS. The outputs sit at VOCM·VDD while
-EN is low or SHORT and PRECH are high, and the sequencer inside the model is
-rtl/conquad_seq.sv itself, behind the same clear and clock gate as
-conquad_iso. The parameters come from block simulations at each corner
+EN is low or SHORT and PRECH are high. The sequencer inside the model is
+rtl/conquad_seq.sv itself, behind the same clock gate as conquad_iso, and its
+clear is held for 150 ns (CLEAR_DELAY_NS) after PD falls, as the rail-good
+detector holds it. The parameters come from block simulations at each corner
 (model/characterise.py): the core schematic alone with its summing nodes
 held at 2/3 VDD for K and C3, the feedback network alone for Rf and Cf, and
 the OTA alone for its open-loop gain and unity-gain frequency. Then
