@@ -150,7 +150,9 @@ def printed_value(text, name):
 # ------------------------------------------------------------------------------
 
 def run(command, folder, log_name):
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=1800)
+    # the kit's .spiceinit finds its OSDI files through PDK
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=1800, env=environment)
     (folder / log_name).write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise MeasureError(f"{' '.join(command)} exited with {result.returncode}; see {folder / log_name}")
