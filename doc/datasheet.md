@@ -116,12 +116,50 @@ other blocks as schematics with estimated wire loads, and signoff labels them
 "on the schematic" for that reason. Stretch rows gate nothing.
 
 <!-- results conquad full -->
+| Row | Limit | typ | slow | fast | Other runs | Unit | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| Linearity: x at full scale, y swept over +/-150 mV, worst deviation from the best-fit line as a share of full scale | at most 1 | 0.09248 | 0.03363 | 0.1131 |  | % | transistors, core extracted | met |
+| Reference feedthrough: x a full-scale 100 kHz sine, y zero, the 100 kHz output below full scale | at least 40 | 115.3 | 119.2 | 112.4 |  | dB | transistors, core extracted | met |
+| Integrated differential output noise, 100 Hz to 10 kHz, x at full scale, y zero (.noise estimate) | at most 200 | 99.82 | 113 | 89.13 |  | uV | transistors, core extracted | met |
+| Wake-up: PD falling to the output within 1% of its final value, x and y at full-scale DC | at most 5 | 1.75 | 1.972 | 1.865 |  | us | transistors, core extracted | met |
+| Power-down supply current | at most 200 |  |  | 69.74 |  | nA | transistors, core extracted | met |
+| Share of 40 fixed-seed mismatch samples with untrimmed output offset at most 20 mV at x = y = 0 and linearity at most 1.5% | at least 0.95 |  |  |  | 1 (slow, mean of 40 samples) |  | transistors, core extracted | met |
+| Active supply current | at most 400 | 218.1 |  |  |  | uA | transistors, core extracted | met |
+| Model DC conversion gain against the transistors, x at full scale, y at +/-75 mV | at most 3 | 0.01054 | 0.06203 | 0.01186 |  | % | model in Icarus against the analog top, core extracted | met |
+| Main function at typical: two 150 mV 50 kHz sines 60 degrees apart, averaged DC output against half the DC product times cos 60 | at most 5 | 1.459 |  |  |  | % | transistors, core extracted | met |
+| Main function at every corner: two 150 mV 50 kHz sines 60 degrees apart, averaged DC output against half the DC product times cos 60 | at most 5 | 1.459 | 1.31 | 1.661 |  | % | transistors, core extracted | met |
+| Phase margin of the differential loop through the rppd feedback | at least 60 | 87.37 | 98.11 | 78.59 |  | deg | transistors, core extracted | met |
+| Phase margin of the OTA output common-mode feedback loop | at least 45 | 64.38 | 71.86 | 56.72 |  | deg | transistors, core extracted | met |
+| Phase margin of the summing-node common-mode loop that sets the PMOS source current | at least 45 | 74 | 78.98 | 74.2 |  | deg | transistors, core extracted | met |
+| Sequencer self-checking bench around the model: failed checks | at most 0 | 0 |  |  |  |  | RTL sequencer around the model, Icarus | met |
+| Reset test: outputs unknown after reset | at most 0 | 0 |  |  |  |  | RTL and kit-cell netlist, Icarus | met |
+| Sequencer routed by the kit's stock OpenROAD flow: DRC and routing violations | at most 0 | 0 |  |  |  |  | routed sequencer, OpenROAD and KLayout | met |
+| Worst setup slack at the slow and fast corners with 5% derate | at least 0 | 49.07 |  |  |  | ns | routed sequencer, OpenROAD | met |
+| Worst hold slack at the slow and fast corners with 5% derate | at least 0 | 0.124 |  |  |  | ns | routed sequencer, OpenROAD | met |
+| Linearity at typical, stretch | at most 0.5 | 0.09248 |  |  |  | % | transistors, core extracted | stretch, met |
+| Bandwidth from y to the output, stretch | at least 1 | 2.05 | 1.655 | 2.781 |  | MHz | transistors, core extracted | stretch, met |
+| Signed differential output at x = y = +150 mV, best-fit line | at least 270, at most 330 | 304.2 |  |  |  | mV | transistors, core extracted | met |
+| Rail-up from every sequencer flop set: clock cycles from the clear's release to READY | at least 32 | 34.07 | 34.34 | 34.49 |  | cycles | transistors, core extracted | met |
+| VDD ramp with PD low from every sequencer flop set: clock cycles from the clear's release to READY | at least 32 | 34.71 | 34.91 | 34.86 |  | cycles | transistors, core extracted | met |
+| Least saturation margin of the core, source, VS-loop pair and OTA pair devices over the y sweep | at least 30 | 81.35 | 76.61 | 85.13 |  | mV | transistors, core extracted | met |
+| Least saturation margin at the fast corner with the supply at 1.08 V | at least 30 |  |  |  | 60.68 (fast vdd=1.08) | mV | transistors, core extracted | met |
+| Linearity at the fast corner with the supply at 1.08 V | at most 1 |  |  |  | 0.1027 (fast vdd=1.08) | % | transistors, core extracted | met |
+| Reference feedthrough of each of 40 mismatch samples, static bias, against its own full scale | at least 40 |  |  |  | worst of 40: 51.58 (slow sample 9) | dB | transistors, core extracted | met |
+| Worst of IOTA, ICM and a core sink's current against nominal | at most 10 | 2.871 | 2.295 | 5.643 |  | % | transistors, core extracted | met |
+| Wake-up at the fast corner with the supply at 1.08 V | at most 5 |  |  |  | 2.062 (fast vdd=1.08) | us | transistors, core extracted | met |
+| Output's distance from its final value at READY's rise, in percent of final | at most 1 | 0.1836 | 0.1075 | 0.2072 |  | % | transistors, core extracted | met |
 <!-- end results -->
 
 The drawn core's own configuration gives the rows below, on its extracted
 netlist and its GDS.
 
 <!-- results conquad_core worst -->
+| Row | Limit | Worst | Unit | At | Status |
+|---|---|---|---|---|---|
+| Core alone, extracted: I(SP) - I(SN) with x at full scale and y swept over +/-150 mV, summing nodes held at 0.6 VDD; worst deviation from the best-fit line as a share of full scale | at most 1 | 0.1095 | % | fast | met |
+| Core alone, extracted: linearity of I(SP) - I(SN) as in the locked row, summing nodes held at the built level of 2/3 VDD | at most 1 | 0.1127 | % | fast | met |
+| Own measure, drawn core: N+ area outside NWell farther than 20 um from every substrate tie (LU.b) | at most 0 | 0 | um2 | typ | met |
+| Own measure, drawn core: wide-metal spacing markers on Metal1 to Metal5 and TopMetal2 | at most 0 | 0 |  | typ | met |
 <!-- end results -->
 
 ## 6. Transfer and linearity
@@ -129,7 +167,7 @@ netlist and its GDS.
 The transfer curves at the three corners are shown below, with x at full
 scale and y swept over ±150 mV. The second plot gives each curve's distance
 from its best-fit line in percent of that corner's full scale. Both come from
-the linearity bench with the extracted core (make plots).
+the linearity bench with the extracted core (make plots on commit b5f5e3e).
 
 ![Transfer curves at the three corners](transfer.png)
 
@@ -141,7 +179,7 @@ Each input pin sees its 1 kΩ source and its capacitance to AC ground, which
 delays x and y against each other. The main function reads this lag through
 the cos 60° factor, at about 1.7% per degree. The figures below come from the
 xinput bench (`signoff sim signoff/conquad.toml xinput --corner C`, on the
-commit that adds this datasheet).
+commit b5f5e3e).
 
 | Corner | x pin capacitance | x lag at 50 kHz | y pin capacitance | y lag at 50 kHz |
 |---|---|---|---|---|
@@ -154,12 +192,12 @@ replica, about 13% of it.
 
 ## 8. Supply current
 
-The active supply current is 218 µA at typical, and 216 µA to 221 µA over the
-three corners in the xinput runs above. In power-down (PD high, CLK running)
-the macro draws 70 nA at 1.32 V, 85 °C and the fast process, against the
-limit of 200 nA. The power-down figure is read from a transient with the
-sequencer as kit cells on its switched rail, because a co-simulated sequencer
-draws no supply current.
+The active supply current is 218 µA at typical in the CI run, and 216 µA to
+221 µA over the three corners in the xinput runs above. In power-down (PD
+high, CLK running) the macro draws 70 nA at 1.32 V, 85 °C and the fast process
+in the CI run, against the limit of 200 nA. The power-down figure is read from
+a transient with the sequencer as kit cells on its switched rail, because a
+co-simulated sequencer draws no supply current.
 
 ## 9. Wake-up
 
@@ -178,8 +216,8 @@ after PD falls.
 | READY rises | 3.60 | 3.70 | 3.60 |
 
 At READY the output lies within 0.21% of its final value at every corner. The
-wake-up at the fast process, 85 °C and 1.08 V takes 2.06 µs. The plot below
-shows the typical run.
+wake-up at the fast process, 85 °C and 1.08 V takes 2.06 µs in the same run.
+The plot below shows the typical run of make plots on commit b5f5e3e.
 
 ![Wake-up at typical](wakeup.png)
 
@@ -190,9 +228,10 @@ therefore be held high until VDD is in range.
 ## 10. Noise
 
 The integrated differential output noise from 100 Hz to 10 kHz, with x at full
-scale and y zero, is 100 µV rms at typical and 113 µV rms at slow. It is an
-estimate from .noise in the ready state, since ngspice has no periodic noise
-analysis. The output noise density at typical is shown below.
+scale and y zero, is 100 µV rms at typical and 113 µV rms at slow in the CI
+run. It is an estimate from .noise in the ready state, since ngspice has no
+periodic noise analysis. The output noise density at typical, from make plots
+on commit b5f5e3e, is shown below.
 
 ![Output noise density at typical](noise.png)
 
@@ -205,7 +244,7 @@ runs of 40 samples at the slow corner.
 |---|---|---|
 | Output offset sigma at x = y = 0 | 5.2 mV | make trade, candidate M, schematic core |
 | Samples with offset at most 20 mV and linearity at most 1.5% | 40 of 40 | yield row, CI run, extracted core |
-| Worst reference feedthrough of 40 samples, each against its own full scale | see feedthrough_mismatch in section 5 | CI run, extracted core |
+| Worst reference feedthrough of 40 samples, each against its own full scale | 51.6 dB (sample 9) | feedthrough_mismatch row, CI run, extracted core |
 
 The nominal macro cancels x exactly, so its feedthrough row reads only what
 the extracted core's wiring leaves. Mismatch of the triode and follower
@@ -237,6 +276,18 @@ compares the two DC conversion gains. The table below gives the parameters
 and the agreement at each corner from the CI run.
 
 <!-- results conquad model -->
+| Parameter or figure | typ | slow | fast | Unit |
+|---|---|---|---|---|
+| core gain, I(SP) - I(SN) over x*y | 63.65 | 96.16 | 46.7 | uA/V^2 |
+| cubic term C3 | 0.1095 | 0.04272 | 0.1346 | 1/V^2 |
+| feedback resistor Rf | 212.4 | 231.4 | 193.3 | kohm |
+| feedback capacitor Cf | 0.3823 | 0.422 | 0.3425 | pF |
+| OTA open-loop gain | 57.22 | 58 | 56.54 | dB |
+| OTA unity-gain frequency | 20.54 | 29.9 | 15.26 | MHz |
+| output time constant TAU_NS | 88.93 | 103 | 76.63 | ns |
+| model DC conversion gain K(1 + C3 y^2) | 13.51 | 22.23 | 9.021 | 1/V |
+| transistors' DC conversion gain | 13.51 | 22.21 | 9.02 | 1/V |
+| difference, percent of the transistors' | 0.01054 | 0.06203 | 0.01186 | % |
 <!-- end results -->
 
 Because the model is characterised on the core's schematic while the
