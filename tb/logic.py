@@ -110,7 +110,11 @@ def command_flops(args):
 
 
 def command_run(args):
-    failures = read_figure(run_image(args.bench), "failures")
+    bench_log = run_image(args.bench)
+    # a bench that checked nothing has not run
+    if read_figure(bench_log, "checks") == 0:
+        raise LogicError(f"{args.bench} made no check")
+    failures = read_figure(bench_log, "failures")
     unknown = sum(read_figure(run_image(image), "unknown_outputs") for image in args.reset)
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")

@@ -173,7 +173,7 @@ class CommandTest(unittest.TestCase):
                 self.assertTrue((self.folder / "cells.log").is_file())
 
     def test_clean_run(self):
-        done = self.run_cli(self.image("bench.vvp", "failures = 0\n"),
+        done = self.run_cli(self.image("bench.vvp", "checks = 6435\nfailures = 0\n"),
                             self.image("rtl.vvp", RESET_LOG.format(count=0)),
                             self.image("cells.vvp", RESET_LOG.format(count=0)))
         self.assertEqual(done.returncode, 0, done.stderr)
@@ -185,6 +185,15 @@ class CommandTest(unittest.TestCase):
         for bench, reset in cases:
             with self.subTest(bench=bench, reset=reset):
                 done = self.run_cli(self.image("bench.vvp", bench), self.image("rtl.vvp", reset),
+                                    self.image("cells.vvp", RESET_LOG.format(count=0)))
+                self.assertNotEqual(done.returncode, 0)
+                self.assertEqual(done.stdout, "")
+
+    def test_bench_without_checks_fails(self):
+        for bench in ("checks = 0\nfailures = 0\n", "failures = 0\n"):
+            with self.subTest(bench=bench):
+                done = self.run_cli(self.image("bench.vvp", bench),
+                                    self.image("rtl.vvp", RESET_LOG.format(count=0)),
                                     self.image("cells.vvp", RESET_LOG.format(count=0)))
                 self.assertNotEqual(done.returncode, 0)
                 self.assertEqual(done.stdout, "")
