@@ -202,11 +202,11 @@ def characterise(folder, corner, vdd):
     values = parameters(g1, g3, rf, cf, gain, unity)
     (folder / "conquad_params.sv").write_text(package(values, corner))
 
-    run(["iverilog", "-g2012", "-o", "gain_tb.vvp",
+    run(["iverilog", "-g2012", "-o", "model_tb.vvp",
          str(folder / "conquad_params.sv"), str(ROOT / "rtl" / "conquad_seq.sv"),
-         str(ROOT / "model" / "conquad.sv"), str(ROOT / "model" / "gain_tb.sv")],
+         str(ROOT / "model" / "conquad.sv"), str(ROOT / "model" / "model_tb.sv")],
         folder, "iverilog.log")
-    text = run(["vvp", "-n", "gain_tb.vvp", f"+vdd={vdd}"], folder, "gain_tb.log")
+    text = run(["vvp", "-n", "model_tb.vvp", "+mode=gain", f"+vdd={vdd}"], folder, "model_tb.log")
     model_gain = conversion_gain(printed_value(text, "vout_pos"), printed_value(text, "vout_neg"))
 
     ngspice("macro.sp", folder)

@@ -58,9 +58,9 @@ def function_error_pct(average, dc_product, phase_deg):
 class Model:
     def __init__(self, params, folder):
         self.folder = folder
-        self.image = folder / "records_tb.vvp"
+        self.image = folder / "model_tb.vvp"
         sources = [params, ROOT / "rtl" / "conquad_seq.sv", ROOT / "model" / "conquad.sv",
-                   ROOT / "model" / "records_tb.sv"]
+                   ROOT / "model" / "model_tb.sv"]
         subprocess.run(["iverilog", "-g2012", "-o", str(self.image)] + [str(path) for path in sources], check=True)
 
     def run(self, *plusargs):

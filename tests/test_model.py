@@ -146,7 +146,7 @@ class Records(unittest.TestCase):
             records.function_error_pct(0.075, 0.0, 60)
 
     def test_columns_under_header(self):
-        text = "noise\ny out\n-0.1 -0.2\n0 0\n0.1 0.2\nrecords_tb.sv:85: $finish called\n"
+        text = "noise\ny out\n-0.1 -0.2\n0 0\n0.1 0.2\nmodel_tb.sv:85: $finish called\n"
         y, out = records.read_columns(text, ["y", "out"])
         self.assertEqual(list(y), [-0.1, 0, 0.1])
         self.assertEqual(list(out), [-0.2, 0, 0.2])
@@ -172,8 +172,8 @@ class Model(unittest.TestCase):
             (folder / "conquad_params.sv").write_text(characterise.package(values, "test"))
             subprocess.run(["iverilog", "-g2012", "-o", str(folder / "tb.vvp"), str(folder / "conquad_params.sv"),
                             str(ROOT / "rtl" / "conquad_seq.sv"), str(ROOT / "model" / "conquad.sv"),
-                            str(ROOT / "model" / "gain_tb.sv")], check=True)
-            result = subprocess.run(["vvp", "-n", str(folder / "tb.vvp"), "+vdd=1.2"],
+                            str(ROOT / "model" / "model_tb.sv")], check=True)
+            result = subprocess.run(["vvp", "-n", str(folder / "tb.vvp"), "+mode=gain", "+vdd=1.2"],
                                     capture_output=True, text=True, check=True)
         return (characterise.printed_value(result.stdout, "vout_pos"),
                 characterise.printed_value(result.stdout, "vout_neg"))

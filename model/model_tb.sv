@@ -1,14 +1,16 @@
 // =============================================================================
-// records_tb.sv : long model records, y sweep and two sines
+// model_tb.sv : model runs, gain points, y sweep and two sines
 // =============================================================================
 
 `timescale 1ns / 1ps
 
-// +mode=sweep writes the settled output at each y from -150 mV to +150 mV
-// with x at full scale. +mode=sines drives x = A cos(wt) and y = A cos(wt -
-// phase) at +freq_hz and writes the output every +step_ns for +periods
-// periods after 20 settling periods.
-module records_tb;
+// +mode=gain prints the settled output at y = +75 mV and -75 mV with x at
+// full scale, for the model bench. +mode=sweep writes the settled output at
+// each y from -150 mV to +150 mV with x at full scale. +mode=sines drives
+// x = A cos(wt) and y = A cos(wt - phase) at +freq_hz and writes the output
+// every +step_ns for +periods periods after 20 settling periods. +vdd sets
+// the supply.
+module model_tb;
 
     real    vdd      = 1.2;
     real    xcm      = 0.85;
@@ -53,6 +55,7 @@ module records_tb;
 
     initial begin
         if ($value$plusargs("mode=%s", mode)) ;
+        if ($value$plusargs("vdd=%f", vdd)) ;
         if ($value$plusargs("freq_hz=%f", freq_hz)) ;
         if ($value$plusargs("phase_deg=%f", phase_deg)) ;
         if ($value$plusargs("periods=%d", periods)) ;
@@ -60,10 +63,21 @@ module records_tb;
         if ($value$plusargs("step_ns=%f", step_ns)) ;
 
         #1000 pd = 1'b0;
-        wait (ready === 1'b1);
-        #1000;
+        #6000;
+        if (ready !== 1'b1) begin
+            $display("error: READY not high 6 us after PD fell");
+            $fatal(1);
+        end
 
-        if (mode == "sweep") begin
+        if (mode == "gain") begin
+            x = amplitude;
+            y = amplitude / 2.0;
+            #(40 * conquad_params::TAU_NS);
+            $display("vout_pos = %.9e", outp - outn);
+            y = -amplitude / 2.0;
+            #(40 * conquad_params::TAU_NS);
+            $display("vout_neg = %.9e", outp - outn);
+        end else if (mode == "sweep") begin
             x = amplitude;
             $display("y out");
             for (index = 0; index < points; index = index + 1) begin
