@@ -9,7 +9,7 @@
 The records below are too long for CI and run on the real-number model
 (model/conquad.sv) with the typical corner's parameters of
 model/conquad_params.sv. They were made by `make model-records`
-(model/records.py, model/model_tb.sv) on commit 81532ee, which writes them
+(model/records.py, model/model_tb.sv) on commit 003db5d, which writes them
 to build/model/records.md. In the model bench run by `make model-params` on
 commit b5f5e3e, the model's DC gain agreed with the transistors within 0.011%
 at typical.
