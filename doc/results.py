@@ -91,11 +91,13 @@ def worst(row, entries):
     """(where, value) of the worst entry against the row's limit."""
     if not entries:
         raise ResultsError(f"{row['name']}: no values")
-    if "min" in row:
-        return min(entries, key=lambda entry: entry[1])[:2]
-    if "max" in row:
-        return max(entries, key=lambda entry: entry[1])[:2]
-    raise ResultsError(f"{row['name']}: no limit")
+    if "min" not in row and "max" not in row:
+        raise ResultsError(f"{row['name']}: no limit")
+
+    # least distance to either bound, negative where a bound is broken
+    def margin(entry):
+        return min(entry[1] - row.get("min", -float("inf")), row.get("max", float("inf")) - entry[1])
+    return min(entries, key=margin)[:2]
 
 
 def source(name, entries):

@@ -38,6 +38,13 @@ class Tables(unittest.TestCase):
             self.assertEqual(results.worst({"name": "x", "max": 3}, order), ("b", 2.0))
             self.assertEqual(results.worst({"name": "x", "min": 0}, order), ("a", 1.0))
 
+    def test_worst_of_a_window_is_nearest_either_bound(self):
+        row = {"name": "x", "min": 270, "max": 330}
+        high, low = ("fast", 325.0, ""), ("slow", 280.0, "")
+        for order in ([high, low], [low, high]):
+            self.assertEqual(results.worst(row, order), ("fast", 325.0))
+        self.assertEqual(results.worst(row, [high, ("typ", 260.0, "")]), ("typ", 260.0))
+
     def test_full_table_places_corners_and_samples(self):
         samples = [(f"slow sample {index}", 50.0 - index, "schematic") for index in range(1, 6)]
         lines = results.full_table(ROWS, self.values(samples), {"gain": "pass", "noise": "fail"})

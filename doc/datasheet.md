@@ -98,10 +98,10 @@ process.
 | slow | ss | wcs | 1.08 V | -40 °C |
 | fast | ff | bcs | 1.32 V | 85 °C |
 
-Full scale at a corner other than typical means the best-fit output at x and
-y full scale. It is 304 mV at typical, 500 mV at slow and 203 mV at fast,
-because the triode devices' transconductance and the rppd feedback resistors
-both move with the corner.
+Full scale at a corner other than typical means the best-fit output at x and y
+full scale. In the linearity bench of the CI run it is 304 mV at typical, 500
+mV at slow and 203 mV at fast, because the triode devices' transconductance
+and the rppd feedback resistors both move with the corner.
 
 PD must stay high until VDD is within its range. The sequencer counts its
 fixed sequence from the release of its rail-good detector, so on a slow supply
@@ -222,7 +222,7 @@ The plot below shows the typical run of make plots on commit b5f5e3e.
 ![Wake-up at typical](wakeup.png)
 
 On a 100 µs VDD ramp with PD low, READY rose with VDD at 0.74 V and the output
-98.8% off its final value (doc/notes/seq-ready-supply-ramp.md). PD must
+98.8% off its final value (the ramp record of doc/crossings.md). PD must
 therefore be held high until VDD is in range.
 
 ## 10. Noise
@@ -330,11 +330,12 @@ since the kit's deck misses a long device with one distant tap.
 
 ![Drawn core](conquad_core_layout.png)
 
-The drawn core measures 23,348 µm² (about 114 µm by 205 µm) for 15,300 µm² of
-gate area. The other blocks are not drawn. The estimate below scales each
-block's device area by the core's ratio of drawn area to gate area (1.53),
-takes twice the body area for the resistors (heads and spacing) and 1.3 times
-the plate area for the capacitors, and adds 20% for wiring between blocks.
+The drawn core measures 23,348 µm² (about 114 µm by 205 µm,
+conquad_core.area_um2 of the CI run) for 15,300 µm² of gate area. The other
+blocks are not drawn. The estimate below scales each block's device area by
+the core's ratio of drawn area to gate area (1.53), takes twice the body area
+for the resistors (heads and spacing) and 1.3 times the plate area for the
+capacitors, and adds 20% for wiring between blocks.
 
 | Block | MOS gate area | rppd body | cap_cmim plates | Estimated area |
 |---|---|---|---|---|
