@@ -12,14 +12,14 @@
 * Copy the drain and gate of core sink XMS1 so that the replica carries its
 * current. The core is renumbered once it is extracted, so its own device
 * can't be read.
-ESD sdr 0 xdut.xcore.d1 0 1
+ESD sdr 0 xdut.xch.xcore.d1 0 1
 ESG sgr 0 xdut.vbn 0 1
 XSINK sdr sgr 0 0 sg13_lv_nmos w=40u l=40u ng=4
 
 .control
 op
-let iota_ua  = abs(@n.xdut.xbias.xmpo.nsg13_lv_pmos[ids]) * 1e6
-let icm_ua   = abs(@n.xdut.xbias.xmpc.nsg13_lv_pmos[ids]) * 1e6
+let iota_ua  = abs(@n.xdut.xbo.xmpo.nsg13_lv_pmos[ids]) * 1e6
+let icm_ua   = abs(@n.xdut.xbo.xmpc.nsg13_lv_pmos[ids]) * 1e6
 let isink_ua = @n.xsink.nsg13_lv_nmos[ids] * 1e6
 print iota_ua icm_ua isink_ua
 

@@ -8,8 +8,9 @@
 .include ../spice/conquad_iso.spice
 .include ../rtl/conquad_seq_cells.spice
 
-XANA vdd 0 xp xn yp yn outp outn ibias en enb short shortb prech prechb conquad_analog
-XISO vdd 0 pd clk vdds clrb clks sen sshort sprech sready en enb short shortb prech prechb ready conquad_iso
+XANA vdd 0 xp xn yp yn outp outn ibias en enb short shortb prech prechb wake ready conquad_analog
+XISO vdd 0 pd clk vdds clrb clks sen sshort sprech sready en enb short shortb prech prechb ready wake
++    conquad_iso
 XSEQ vdds 0 clks clrb sen sshort sprech sready conquad_seq_cells
 
 * READY load

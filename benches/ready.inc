@@ -6,8 +6,8 @@
 .include supply.inc
 
 * ready state
-* EN, SHORTB and PRECHB high, ENB, SHORT and PRECH low
+* EN, SHORTB, PRECHB and READY high, ENB, SHORT, PRECH and WAKE low
 XTHI hi vdd 0 sg13g2_tiehi
 XTLO lo vdd 0 sg13g2_tielo
 
-XDUT vdd 0 xp xn yp yn outp outn ibias hi lo lo hi lo hi conquad_analog
+XDUT vdd 0 xp xn yp yn outp outn ibias hi lo lo hi lo hi lo hi conquad_analog

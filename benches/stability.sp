@@ -2,7 +2,7 @@
 * ==============================================================================
 * stability.sp : Middlebrook double injection at three loop breaks
 * ==============================================================================
-* The blocks are wired as in conquad_analog, with a voltage probe and a
+* The blocks are wired as in conquad_channel, with a voltage probe and a
 * current probe at each break.  Every probe is 0 V and 0 A at DC, so all
 * loops stay closed for the operating point.  Each loop is driven alone.
 
@@ -20,7 +20,8 @@ XTLO lo vdd 0 sg13g2_tielo
 XCORE xp xn yp yn sp sn vbn 0 conquad_core
 XSRC  vdd 0 sp sn vsref vgo vgp icm ips vbn xp xn yp yn hi lo lo hi conquad_cmsrc
 XOTA  vdd 0 sp sn gp gn outp outn cms cmg vocm iota hi lo lo hi lo hi conquad_ota
-XBIAS vdd 0 ibias vbn vsref vocm iota icm ips hi lo lo hi conquad_bias
+XBIAS vdd 0 ibias vbn vsref vocm vbp vddb hi lo conquad_bias
+XBO   0 vbp vddb vbn iota icm ips hi lo hi conquad_bias_out
 
 * differential loop break
 * antiphase halves at the pair gates gp, gn, which return from sp, sn through Rf

@@ -107,6 +107,7 @@ def candidate_tree(candidate, folder):
         shutil.copytree(ROOT / name, folder / name)
     paths = {name: folder / path for name, path in (
         ("core", "spice/conquad_core.spice"), ("bias", "spice/conquad_bias.spice"),
+        ("bias_out", "spice/conquad_bias_out.spice"),
         ("cmsrc", "spice/conquad_cmsrc.spice"), ("margins", "benches/margins.inc"),
         ("commonmode", "benches/commonmode.inc"))}
     text = {name: path.read_text() for name, path in paths.items()}
@@ -119,7 +120,7 @@ def candidate_tree(candidate, folder):
     text["core"] = resize(text["core"], ["XMS1", "XMS2", "XMS3", "XMS4"], w=w, l=l, ng=ng)
     text["core"] = resize(text["core"], ["XMDS1", "XMDS2"], l=l)
     text["bias"] = resize(text["bias"], ["XMSM"], w=w, l=l, ng=ng)
-    text["bias"] = resize(text["bias"], ["XMDB"], w=f"{4 * float(w[:-1]):g}u", l=l, ng=str(4 * int(ng)))
+    text["bias_out"] = resize(text["bias_out"], ["XMDB"], w=f"{6 * float(w[:-1]):g}u", l=l, ng=str(6 * int(ng)))
     text["margins"] = resize(text["margins"], ["XRS1", "XRS2", "XRS3", "XRS4"], w=w, l=l, ng=ng)
     text["bias"] = resize(text["bias"], ["XMPN"], w=f"{2 * candidate['sink_ua']:g}u")
 
@@ -140,7 +141,8 @@ def configuration(folder):
     """A sign-off configuration of the candidate's netlists and the trade benches."""
     here = folder.relative_to(ROOT)
     cells = "".join(f'\n[[cell]]\nname      = "{cell}"\nschematic = ["{here}/spice/{cell}.spice"]\n'
-                    for cell in ("conquad_core", "conquad_cmsrc", "conquad_ota", "conquad_bias"))
+                    for cell in ("conquad_core", "conquad_cmsrc", "conquad_ota", "conquad_bias",
+                                 "conquad_bias_out"))
     margin_posts = "".join(f"python3 benches/measure.py linearity $SIGNOFF_DIR/linearity.dat --margins 'm_{group}*' "
                            f"--prefix {group}_\n" for group in GROUPS)
     text = f'''include = "signoff/conquad.limits.toml"

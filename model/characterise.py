@@ -177,7 +177,7 @@ def prepare(folder):
         if source.resolve() != (folder / name).resolve():
             shutil.copy(source, folder / name)
     shutil.copy(ROOT / "spice" / "conquad_core.spice", folder / "core_schematic.spice")
-    for name in ("commonmode.inc", "inputs.inc", "supply.inc"):
+    for name in ("commonmode.inc", "inputs.inc", "power.inc", "supply.inc"):
         shutil.copy(ROOT / "benches" / name, folder / name)
     shutil.copy(pdk / STDCELLS, folder / "stdcells.spice")
     # ngspice loads the kit's OSDI devices from a .spiceinit in its folder

@@ -22,7 +22,8 @@ XTLO lo vdd 0 sg13g2_tielo
 XCORE xp xn yp yn sp sn vbn 0 conquad_core
 XSRC  vdd 0 sp sn vsref vgp vgp icm ips vbn xp xn yp yn hi lo lo hi conquad_cmsrc
 XOTA  vdd 0 sp sn sp sn outp outn cms cms vocm iota hi lo lo hi lo hi conquad_ota
-XBIAS vdd 0 ibias vbn vsref vocm iota icm ips hi lo lo hi conquad_bias
+XBIAS vdd 0 ibias vbn vsref vocm vbp vddb hi lo conquad_bias
+XBO   0 vbp vddb vbn iota icm ips hi lo hi conquad_bias_out
 
 .control
 save v(outp) v(outn)

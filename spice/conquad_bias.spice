@@ -1,8 +1,12 @@
 * ==============================================================================
-* conquad_bias.spice : reference mirrors, dividers, line presets and enables
+* conquad_bias.spice : reference mirror, sink master, divider and enables
 * ==============================================================================
 
-.subckt conquad_bias VDD VSS IBIAS VBN VSREF VOCM IOTA ICM IPS EN ENB PRECH PRECHB
+* Each channel takes its IOTA, ICM and IPS outputs and its share of the sink
+* line preset from a conquad_bias_out of its own on VBP and VDDB, so that a
+* macro of one or two channels uses this cell unchanged.
+
+.subckt conquad_bias VDD VSS IBIAS VBN VSREF VOCM VBP VDDB EN ENB
 
 * ------------------------------------------------------------------------------
 * Reference input
@@ -25,18 +29,16 @@ XMOF0 IB0   ENB  VSS  VSS  sg13_lv_nmos w=0.15u l=0.5u  ng=1      $ pull-down, s
 * ------------------------------------------------------------------------------
 * PMOS mirror
 * ------------------------------------------------------------------------------
-* Every PMOS of the mirror sits in one well on VDDB behind one header, so the
-* ratios hold and no output leaks in power-down. A unit is a 2.5u/4u finger.
-XMHB  VDDB  ENB  VDD  VDD  sg13_lv_pmos w=20u   l=2u    ng=4      $ header, 45 mV at 34 uA, slow
+* Every PMOS of the mirror, the channels' outputs included, sits in one well
+* on VDDB behind one header, so the ratios hold and no output leaks in
+* power-down. A unit is a 2.5u/4u finger.
+XMHB  VDDB  ENB  VDD  VDD  sg13_lv_pmos w=40u   l=2u    ng=8      $ header, about 40 mV at 35 uA, slow
 XMP0  VBP   VBP  VDDB VDDB sg13_lv_pmos w=20u   l=4u    ng=8      $ 10 uA diode, 8 units
 XMOFP VBP   EN   VDDB VDDB sg13_lv_pmos w=0.5u  l=0.5u  ng=1      $ pull-up in power-down
 
-* bias outputs
+* sink master feed
 * XMPN is 4% long, because the core sinks sit 0.1 to 0.27 V higher than the
 * master's drain and carry more than it.
-XMPO  IOTA  VBP  VDDB VDDB sg13_lv_pmos w=20u   l=4u    ng=8      $ 8 units, 10 uA
-XMPC  ICM   VBP  VDDB VDDB sg13_lv_pmos w=4u    l=4u    ng=1      $ 1.6 units, 2 uA
-XMPI  IPS   VBP  VDDB VDDB sg13_lv_pmos w=20u   l=4u    ng=8      $ 8 units, 10 uA for the source line preset
 XMPN  VBN   VBP  VDDB VDDB sg13_lv_pmos w=2.5u  l=4.15u ng=1      $ 1 unit less 4%, 1.25 uA in each sink
 
 * ------------------------------------------------------------------------------
@@ -45,16 +47,6 @@ XMPN  VBN   VBP  VDDB VDDB sg13_lv_pmos w=2.5u  l=4.15u ng=1      $ 1 unit less 
 * exact copy of a core sink, so VBN sets 1.25 uA in each
 XMSM  VBN   VBN  VSS  VSS  sg13_lv_nmos w=40u   l=40u   ng=4      $ one sink unit
 XMOFN VBN   ENB  VSS  VSS  sg13_lv_nmos w=0.15u l=0.5u  ng=1      $ pull-down, small against gate leakage
-
-* ------------------------------------------------------------------------------
-* Sink line preset
-* ------------------------------------------------------------------------------
-* 5 uA into four sink units while PRECH is high, the sinks' own current density,
-* so the line charges four times faster and lands where the master holds it
-XMPB  BP    VBP    VDDB VDDB sg13_lv_pmos w=10u  l=4u  ng=4       $ 4 units, 5 uA boost
-XMSB  BN    PRECHB BP   VDDB sg13_lv_pmos w=4u   l=0.5u ng=1      $ boost switch
-XMDB  BN    BN     VSS  VSS  sg13_lv_nmos w=160u l=40u ng=16      $ four sink units
-XMCB  VBN   PRECH  BN   VSS  sg13_lv_nmos w=1u   l=1u  ng=1       $ line switch, 1 um long against leakage off VBN
 
 * ------------------------------------------------------------------------------
 * Reference divider

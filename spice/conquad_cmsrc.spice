@@ -81,14 +81,22 @@ XMPU  GE   PRECH  GP   VDD  sg13_lv_pmos w=1u   l=1u   ng=1    $ lifts GE, off w
 XMPV  GP   ENB    VDD  VDD  sg13_lv_pmos w=1u   l=1u   ng=1    $ EN header, off in power-down
 
 * replica source and follower
-XMR   RF   VGP    VDD  VDD  sg13_lv_pmos w=40u  l=20u  ng=4    $ four source fingers, a quarter source
-XMLS  LD   RF     VGP  VSS  sg13_lv_nmos w=200u l=0.5u ng=20   $ weak inversion at 100 uA, RF about VS
+* The replica and its follower draw only while PRECH is high.  After PRECH,
+* XMR is cut at both ends, so that RF holds on XCRF, and XMLC parts the
+* follower from VGP.  Cut at its drain alone, RF rose to VDD and XMR's
+* channel kicked VGP by 13 mV, for 3.4 us of wake-up at typ.  Cut at both
+* ends with the follower left on VGP, RF's step and LD's charge reached VGP
+* through XMLS, for 4.2 us at fast.
+XMRH  RS   PRECHB VDD  VDD  sg13_lv_pmos w=20u  l=0.5u ng=2    $ replica header, few mV at 7 uA
+XMR   RF   VGP    RS   VDD  sg13_lv_pmos w=40u  l=20u  ng=4    $ four source fingers, a quarter source
+XMLS  LD   RF     LS   VSS  sg13_lv_nmos w=200u l=0.5u ng=20   $ weak inversion at 100 uA, RF about VS
+XMLC  LS   PRECH  VGP  VSS  sg13_lv_nmos w=40u  l=0.5u ng=4    $ follower cut, 0.2 kohm at 100 uA
 XMHS  LD   PRECHB LH   VDD  sg13_lv_pmos w=80u  l=1u   ng=4    $ PRECH switch
-XMHE  LH   ENB    VDD  VDD  sg13_lv_pmos w=80u  l=0.5u ng=4    $ EN header
+XMHE  LH   PRECHB VDD  VDD  sg13_lv_pmos w=80u  l=0.5u ng=4    $ PRECH header, stacks a second off device over LD
 XCRF  RF   VSS    cap_cmim w=36.5u l=36.5u                      $ 2 pF, damps the preset loop, MIM for no gate leakage
 * hold RF at VDD in power-down, so that the preset starts from the low-current side
 XMRU  RF   EN     VDD  VDD  sg13_lv_pmos w=1u   l=0.5u ng=1    $ pull-up in power-down
-XMRC  RG   ENB    RF   VDD  sg13_lv_pmos w=10u  l=0.5u ng=1    $ replica cut in power-down
+XMRC  RG   PRECHB RF   VDD  sg13_lv_pmos w=10u  l=0.5u ng=1    $ replica cut after PRECH and in power-down
 
 * replica of the core at an eighth
 * Each node carries one follower and one triode device on each x input, so that

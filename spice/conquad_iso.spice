@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt conquad_iso VDD VSS PD CLK VDDS CLRB CLKS SEN SSHORT SPRECH SREADY EN ENB
-+ SHORT SHORTB PRECH PRECHB READY
++ SHORT SHORTB PRECH PRECHB READY WAKE
 
 * ------------------------------------------------------------------------------
 * Header and rail decoupling
@@ -47,5 +47,11 @@ xprech_b    PRECHB SPRECH CLRB VDD VSS    sg13g2_nand2_1
 xprech      PRECH PRECHB hold VDD VSS     sg13g2_nor2_1
 xready_b    ready_b SREADY CLRB VDD VSS   sg13g2_nand2_1
 xready      READY ready_b hold VDD VSS    sg13g2_nor2_1
+
+* ------------------------------------------------------------------------------
+* Wake-up window
+* ------------------------------------------------------------------------------
+* high from EN to READY, for the sink line boost; low in power-down
+xwake       WAKE ENB READY VDD VSS        sg13g2_nor2_1
 
 .ends conquad_iso
