@@ -408,8 +408,10 @@ def _rejection(record, options):
     tone = tone_amplitude(record[options.x], record[options.y], options.t0, options.freq, options.periods)
     if tone == 0 or full_scale == 0:
         raise MeasureError("zero tone or full scale, no rejection can be stated")
-    return {"rejection_db": 20 * np.log10(abs(full_scale) / tone), "fullscale_mv": full_scale * 1e3,
-            "tone_mv": tone * 1e3}
+    rejection_db = 20 * np.log10(abs(full_scale) / tone)
+    if options.current:
+        return {"rejection_db": rejection_db, "fullscale_ua": full_scale * 1e6, "tone_ua": tone * 1e6}
+    return {"rejection_db": rejection_db, "fullscale_mv": full_scale * 1e3, "tone_mv": tone * 1e3}
 
 
 def _function(record, options):
@@ -488,6 +490,7 @@ def _parser():
     sub.add_argument("--t0", type=float, required=True, help="tone window start in s")
     sub.add_argument("--freq", type=float, required=True, help="tone frequency in Hz")
     sub.add_argument("--periods", type=int, required=True, help="whole periods in the tone window")
+    sub.add_argument("--current", action="store_true", help="both records are currents in A, printed in uA")
 
     sub = kind("function", _function, "error_pct of a periodic average against a share of a DC level", "time")
     sub.add_argument("--dc", type=float, nargs=2, required=True, metavar=("FROM", "TO"), help="DC window in s")

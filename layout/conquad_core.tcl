@@ -105,9 +105,12 @@ proc triode_y {j} {
     return [expr {$sink_hy + 0.14 + $triode_hy * 2 * $j}]
 }
 
-# Metal3 trunks, 0.6 um wide on a 1.2 um pitch
+# Metal3 trunks, 0.6 um wide on a 1.2 um pitch.  D1 and D3 follow YP, D2 and
+# D4 follow YN, and the couplings D2-D3 and D1-D4 pass y to the output as
+# 2jw(C23 - C14) y.  The order D1 D4 D3 D2 makes both pairs neighbours of
+# equal length, so that they cancel.  D1-D2 and D3-D4 stay on one node each.
 array set track {}
-foreach net {D1 D2 D3 D4} i {0 1 2 3} {
+foreach net {D1 D4 D3 D2} i {0 1 2 3} {
     set track($net) [expr {$chan_x0 + 1.2 + 1.2 * $i}]
 }
 
@@ -288,7 +291,7 @@ foreach i {0 1 2 3 4 5 6 7 8 9} {
     rect m1 $chan_x0 [expr {$y - 0.5}] $chan_x1 [expr {$y + 0.5}]
 }
 
-# ports in the order of the schematic, VSS on the lowest bridge
+# ports in the order of the schematic
 pin XP  $track(XP)  $y_bot
 pin XN  $track(XN)  $y_bot
 pin YP  $track(YP)  $y_top
@@ -296,10 +299,41 @@ pin YN  $track(YN)  $y_top
 pin SP  $track(SP)  $y_top
 pin SN  $track(SN)  $y_top
 pin VBN $track(VBN) $y_bot
-set vss_x [expr {($chan_x0 + $chan_x1) / 2.0}]
-set vss_y [triode_y 0]
-via1 [expr {$vss_x - 0.2}] [expr {$vss_y - 0.1}] [expr {$vss_x + 0.2}] [expr {$vss_y + 0.1}]
-patch $vss_x $vss_y
+
+# ------------------------------------------------------------------------------
+# VSS return
+# ------------------------------------------------------------------------------
+# The triode sources tie to the right edges of their rings and the sink
+# sources to the left edges, and a unit ring is 0.16 um of Metal1.  A Metal1
+# bar outside each of those column edges, a pad in the channel and a Metal1
+# and Metal2 rail along the bottom edge carry the 54 uA to the VSS port, which
+# is the whole rail.  The bars widen only vertical ring edges, which the
+# units' inner Metal1 clears by 0.28 um (M1.e).
+
+proc via1_array {x1 y1 x2 y2} {
+    rect m1 $x1 $y1 $x2 $y2
+    rect m2 $x1 $y1 $x2 $y2
+    rect via1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+}
+
+# rail and the bars at the sink column's left and the triode column's right
+set rail_y0  [expr {$y_bot - 0.4}]
+set rail_y1  [expr {$y_bot + 0.6}]
+set lbar_x0  -1.2
+set rbar_x0  [expr {$chan_x1 + 2 * $triode_hx}]
+set rbar_x1  [expr {$rbar_x0 + 1.2}]
+
+rect m1 $lbar_x0 $rail_y0 $rbar_x1 $rail_y1
+rect m2 $lbar_x0 $rail_y0 $rbar_x1 $rail_y1
+rect m1 $lbar_x0 $rail_y0 0 [expr {[sink_y 17] + $sink_hy}]
+rect m1 $rbar_x0 $rail_y0 $rbar_x1 [expr {[triode_y 9] + $triode_hy}]
+rect m1 $chan_x0 $rail_y0 $chan_x1 [expr {[triode_y 0] + 0.5}]
+
+via1_array $lbar_x0 $rail_y0 0 $rail_y1
+via1_array $chan_x0 $rail_y0 $chan_x1 $rail_y1
+via1_array $rbar_x0 $rail_y0 $rbar_x1 $rail_y1
+
+box values [um $lbar_x0] [um $rail_y0] [um $rbar_x1] [um $rail_y1]
 label VSS c metal2
 select area label
 port make

@@ -626,6 +626,28 @@ class CommandLineTest(unittest.TestCase):
         self.assertNotEqual(done.returncode, 0)
         self.assertEqual(figures, {})
 
+    def test_rejection_of_a_current(self):
+        # full scale 1.4 uA, tone 0.14 nA at 100 kHz beside a ten times larger
+        # 200 kHz one: 80 dB, printed in uA
+        t = np.linspace(0, 30e-6, 30001)
+        current = 3e-6 + 1.4e-10 * np.sin(2 * np.pi * 1e5 * t) + 1.4e-9 * np.sin(2 * np.pi * 2e5 * t)
+        tone = self.write("tone.dat", ["time", "out"], np.column_stack([t, current]))
+        for sweep in ([-0.15, 0.15], [0.15, -0.15]):
+            out = [1.4e-6 * value / 0.15 + 0.2e-6 for value in sweep]
+            record = self.write("sweep.dat", ["v-sweep", "out"], np.column_stack([sweep, out]))
+            done, figures = run_cli("rejection", tone, record, "--t0", "10e-6", "--freq", "1e5", "--periods", "2",
+                                    "--current")
+            self.assertEqual(done.returncode, 0, done.stderr)
+            self.assertAlmostEqual(figures["rejection_db"], 80, delta=0.01)
+            self.assertAlmostEqual(figures["fullscale_ua"], 1.4, delta=1e-4)
+            self.assertAlmostEqual(figures["tone_ua"], 1.4e-4, delta=1e-7)
+            self.assertNotIn("fullscale_mv", figures)
+        # a full-scale record without the named column fails
+        done, figures = run_cli("rejection", tone, record, "--t0", "10e-6", "--freq", "1e5", "--periods", "2",
+                                "--current", "--y", "i(vsp)")
+        self.assertNotEqual(done.returncode, 0)
+        self.assertEqual(figures, {})
+
     def test_failures_exit_non_zero(self):
         cases = {
             "missing file": ("linearity", CASES / "missing.dat"),
@@ -637,6 +659,9 @@ class CommandLineTest(unittest.TestCase):
                                           "--t0", "1e-6", "--freq", "1e6", "--periods", "2"),
             "garbled full-scale record": ("rejection", CASES / "wrdata_tran.dat", CASES / "garbled_line.dat",
                                           "--y", "v(out)", "--t0", "1e-6", "--freq", "1e6", "--periods", "2"),
+            "garbled full-scale current": ("rejection", CASES / "wrdata_tran.dat", CASES / "garbled_line.dat",
+                                           "--y", "v(out)", "--t0", "1e-6", "--freq", "1e6", "--periods", "2",
+                                           "--current"),
             "sweep as offset": ("yield", CASES / "wrdata_dc.dat", CASES / "wrdata_dc.dat", "--offset", "out"),
             "NaN": ("settle", CASES / "nan_value.dat"),
             "garbled wake-up record": ("wakeup", CASES / "garbled_line.dat", "--t0", "1e-6"),
