@@ -6,7 +6,7 @@ BUILD_DIR ?= build
 PYTHON    ?= python3
 SIGNOFF   ?= signoff
 
-.PHONY: all signoff test generated clean trade crossings plots
+.PHONY: all signoff test generated clean trade crossings plots integration
 
 all: seq layout
 
@@ -38,6 +38,13 @@ trade: all
 
 crossings: all
 	$(PYTHON) benches/crossings.py
+
+# The integrator records run under benches/integration.toml, whose own name
+# keeps their run folders apart from sign-off's, and write doc/integration.md.
+# The script exits non-zero when an item is not decided.
+
+integration: all
+	$(PYTHON) benches/integration.py
 
 # ------------------------------------------------------------------------------
 # Datasheet plots

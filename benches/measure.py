@@ -298,6 +298,69 @@ def dc_to_average_error(dc, average, share):
         raise MeasureError("zero DC product, no error can be stated")
     return abs(average / (share * dc) - 1) * 100
 
+
+def rejection_at(f, gain, ripple, freq):
+    """20 log10 |gain / ripple| at the record's point at freq; both are complex responses."""
+    f = np.asarray(f, dtype=float)
+    gain, ripple = np.asarray(gain, dtype=complex), np.asarray(ripple, dtype=complex)
+    if not (f.shape == gain.shape == ripple.shape) or f.ndim != 1:
+        raise MeasureError("responses differ in length")
+    if freq <= 0:
+        raise MeasureError(f"frequency must be positive, got {freq:g}")
+    rows = np.nonzero(np.abs(f - freq) <= 1e-6 * freq)[0]
+    if len(rows) != 1:
+        raise MeasureError(f"{len(rows)} points at {freq:g} Hz, one needed")
+    row = int(rows[0])
+    if not (np.isfinite(gain[row]) and np.isfinite(ripple[row])):
+        raise MeasureError(f"NaN or infinity at {freq:g} Hz")
+    if gain[row] == 0 or ripple[row] == 0:
+        raise MeasureError(f"zero gain or ripple response at {freq:g} Hz, no rejection can be stated")
+    return float(20 * np.log10(abs(gain[row]) / abs(ripple[row])))
+
+
+def frequency_label(freq):
+    """Short name of a frequency for a figure: 1k, 100k, 2meg, 50."""
+    if freq <= 0:
+        raise MeasureError(f"frequency must be positive, got {freq:g}")
+    if freq >= 1e6:
+        return f"{freq / 1e6:g}meg"
+    if freq >= 1e3:
+        return f"{freq / 1e3:g}k"
+    return f"{freq:g}"
+
+
+def step_resistance(t, v, before, after, current, settled=0.01):
+    """(level before, resistance) of a node that a current step moves from window before to window after.
+
+    Each window's two halves must agree within settled times the step, so
+    that a node still drifting or still charging gives no figure.
+    """
+    t, v = _series(t, v, increasing=True)
+    if current == 0:
+        raise MeasureError("zero test current, no resistance can be stated")
+    halves = []
+    for name, (start, end) in (("before", before), ("after", after)):
+        if not t[0] <= start < end <= t[-1]:
+            raise MeasureError(f"{name} window {start:g} to {end:g} s lies outside the record")
+        middle = (start + end) / 2
+        halves.append([period_average(t, v, start, middle - start, 1),
+                       period_average(t, v, middle, end - middle, 1)])
+    if before[1] > after[0]:
+        raise MeasureError("the before window must end before the after window starts")
+    level = (halves[0][0] + halves[0][1]) / 2
+    step = (halves[1][0] + halves[1][1]) / 2 - level
+    if step == 0:
+        raise MeasureError("the node did not move")
+    for name, (first, second) in zip(("before", "after"), halves):
+        if abs(second - first) > settled * abs(step):
+            raise MeasureError(f"node still moves in the {name} window: {abs(second - first):.3g} V "
+                               f"against a step of {abs(step):.3g} V")
+    resistance = step / current
+    if resistance <= 0:
+        raise MeasureError(f"the node moved against the test current ({resistance:.3g} ohm)")
+    return float(level), float(resistance)
+
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
@@ -419,6 +482,29 @@ def _function(record, options):
     error_pct = dc_to_average_error(dc, average, options.share)
     return {"error_pct": error_pct, "dc_mv": dc * 1e3, "average_mv": average * 1e3}
 
+
+def _ripple(record, options):
+    gain = record[options.re] + 1j * record[options.im]
+    figures = {}
+    for text in options.against:
+        name, _, path = text.partition("=")
+        if not name or not path:
+            raise MeasureError(f"ripple {text!r} is not NAME=FILE")
+        ripple = read_wrdata(path)
+        if len(ripple[options.x]) != len(record[options.x]) or np.any(ripple[options.x] != record[options.x]):
+            raise MeasureError(f"{path}: frequencies differ from {record.path}")
+        response = ripple[options.re] + 1j * ripple[options.im]
+        for freq in options.freq:
+            figures[f"{name}_{frequency_label(freq)}_db"] = rejection_at(record[options.x], gain, response, freq)
+    return figures
+
+
+def _resistance(record, options):
+    _, resistance = step_resistance(record[options.x], record[options.y], options.before, options.after,
+                                    options.current, options.settled)
+    return {"step_mv": resistance * options.current * 1e3, "resistance_kohm": resistance / 1e3}
+
+
 def _parser():
     parser = argparse.ArgumentParser(prog="measure.py", description="Bench figures from an ngspice wrdata file.")
     kinds = parser.add_subparsers(dest="kind", required=True, metavar="KIND")
@@ -495,6 +581,20 @@ def _parser():
     sub.add_argument("--period", type=float, required=True, help="period in s")
     sub.add_argument("--periods", type=int, required=True, help="whole periods in the window")
     sub.add_argument("--share", type=float, default=0.25, help="expected average over DC (default 0.25)")
+
+    sub = kind("ripple", _ripple, "NAME_FREQ_db: gain over each ripple response", "frequency", y=False)
+    sub.add_argument("--against", nargs="+", required=True, metavar="NAME=FILE",
+                     help="ripple responses with the gain record's columns")
+    sub.add_argument("--freq", type=float, nargs="+", required=True, help="frequencies in Hz, points of the records")
+
+    sub = kind("resistance", _resistance, "step_mv and resistance_kohm of a node under a current step", "time")
+    sub.add_argument("--before", type=float, nargs=2, required=True, metavar=("FROM", "TO"),
+                     help="window before the step in s")
+    sub.add_argument("--after", type=float, nargs=2, required=True, metavar=("FROM", "TO"),
+                     help="window after the step in s")
+    sub.add_argument("--current", type=float, required=True, help="test current step into the node in A")
+    sub.add_argument("--settled", type=float, default=0.01,
+                     help="largest drift between a window's halves, as a share of the step (default 0.01)")
 
     kind("pm", _pm, "pm_deg, crossover_hz of a return ratio", "frequency", y=False)
     kind("f3db", _f3db, "f3db_mhz of a transfer function", "frequency", y=False)

@@ -20,8 +20,10 @@ RYP yps yp 1k
 RYN yns yn 1k
 
 * output loads
-COP outp 0 2p
-CON outn 0 2p
+* every bench keeps 2 pF, and the load record sets cload
+.param cload=2p
+COP outp 0 {cload}
+CON outn 0 {cload}
 
 * measure threshold
 * half the supply, for crossing times in the control language

@@ -654,5 +654,174 @@ class CommandLineTest(unittest.TestCase):
                 self.assertIn("measure.py", done.stderr)
 
 
+
+# ------------------------------------------------------------------------------
+# Ripple rejection and step resistance
+# ------------------------------------------------------------------------------
+
+class RejectionAtTest(unittest.TestCase):
+    f = np.array([1e3, 1e4, 1e5])
+
+    def test_known_ratio_whatever_the_phase(self):
+        # |2| against |2 mV| is 60 dB, in any quadrant
+        gain = np.array([2 - 0j, 2j, -2 + 0j])
+        ripple = np.array([2e-3, -2e-3, 2e-3j])
+        for freq in self.f:
+            self.assertAlmostEqual(measure.rejection_at(self.f, gain, ripple, freq), 60, places=9)
+
+    def test_factor_and_swap_show(self):
+        gain = np.full(3, 2 + 0j)
+        self.assertAlmostEqual(measure.rejection_at(self.f, gain, np.full(3, 4e-3 + 0j), 1e5),
+                               60 - 20 * math.log10(2), places=9)
+        self.assertAlmostEqual(measure.rejection_at(self.f, np.full(3, 2e-3 + 0j), gain, 1e3), -60, places=9)
+
+    def test_picks_the_named_point(self):
+        gain = np.full(3, 1 + 0j)
+        ripple = np.array([1e-2, 1e-3, 1e-4]) + 0j
+        self.assertAlmostEqual(measure.rejection_at(self.f, gain, ripple, 1e3), 40, places=9)
+        self.assertAlmostEqual(measure.rejection_at(self.f, gain, ripple, 1e5), 80, places=9)
+
+    def test_bad_input_fails(self):
+        gain, ripple = np.full(3, 1 + 0j), np.full(3, 1e-3 + 0j)
+        cases = {
+            "point not in the record": (self.f, gain, ripple, 2e3),
+            "point twice": (np.array([1e3, 1e3, 1e5]), gain, ripple, 1e3),
+            "zero ripple": (self.f, gain, np.zeros(3, dtype=complex), 1e3),
+            "zero gain": (self.f, np.zeros(3, dtype=complex), ripple, 1e3),
+            "NaN": (self.f, np.array([np.nan, 1, 1]) + 0j, ripple, 1e3),
+            "lengths differ": (self.f, gain[:2], ripple, 1e3),
+            "no frequency": (self.f, gain, ripple, 0),
+        }
+        for name, arguments in cases.items():
+            with self.subTest(name), self.assertRaises(MeasureError):
+                measure.rejection_at(*arguments)
+
+
+class FrequencyLabelTest(unittest.TestCase):
+
+    def test_labels(self):
+        self.assertEqual(measure.frequency_label(1e3), "1k")
+        self.assertEqual(measure.frequency_label(1e5), "100k")
+        self.assertEqual(measure.frequency_label(2e6), "2meg")
+        self.assertEqual(measure.frequency_label(50), "50")
+
+    def test_no_frequency_fails(self):
+        for freq in (0, -1e3):
+            with self.assertRaises(MeasureError):
+                measure.frequency_label(freq)
+
+
+class StepResistanceTest(unittest.TestCase):
+    # a node resting at 2 mV, 70 kohm to its level with tau = 0.5 us, 100 nA from 10 us
+    t = np.linspace(0, 30e-6, 3001)
+
+    def node(self, tau=0.5e-6, resistance=70e3, current=100e-9, level=2e-3):
+        return first_order_step(self.t, 10e-6, level, level + resistance * current, tau)
+
+    def test_known_resistance(self):
+        level, resistance = measure.step_resistance(self.t, self.node(), (6e-6, 10e-6), (16e-6, 20e-6), 100e-9)
+        self.assertAlmostEqual(level, 2e-3, places=12)
+        self.assertAlmostEqual(resistance / 70e3, 1, delta=1e-6)
+
+    def test_factor_two_shows(self):
+        _, resistance = measure.step_resistance(self.t, self.node(), (6e-6, 10e-6), (16e-6, 20e-6), 200e-9)
+        self.assertAlmostEqual(resistance / 35e3, 1, delta=1e-6)
+
+    def test_node_moving_against_the_current_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.step_resistance(self.t, self.node(), (6e-6, 10e-6), (16e-6, 20e-6), -100e-9)
+
+    def test_unsettled_or_drifting_node_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.step_resistance(self.t, self.node(tau=5e-6), (6e-6, 10e-6), (16e-6, 20e-6), 100e-9)
+        drifting = self.node() + np.where(self.t < 10e-6, 2e-3 * self.t / 10e-6, 2e-3)
+        with self.assertRaises(MeasureError):
+            measure.step_resistance(self.t, drifting, (6e-6, 10e-6), (16e-6, 20e-6), 100e-9)
+
+    def test_bad_windows_or_current_fail(self):
+        cases = {
+            "window past the record": ((6e-6, 10e-6), (26e-6, 31e-6), 100e-9),
+            "windows out of order": ((16e-6, 20e-6), (6e-6, 10e-6), 100e-9),
+            "empty window": ((6e-6, 6e-6), (16e-6, 20e-6), 100e-9),
+            "zero current": ((6e-6, 10e-6), (16e-6, 20e-6), 0),
+            "no step": ((2e-6, 4e-6), (6e-6, 8e-6), 100e-9),
+        }
+        for name, (before, after, current) in cases.items():
+            with self.subTest(name), self.assertRaises(MeasureError):
+                measure.step_resistance(self.t, self.node(), before, after, current)
+
+
+class RippleAndResistanceCommandLineTest(unittest.TestCase):
+
+    def setUp(self):
+        import tempfile
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def write(self, name, header, rows):
+        path = Path(self.folder.name) / name
+        path.write_text(" ".join(header) + " \n" + "".join(" ".join(f"{value:.10e}" for value in row) + " \n" for row in rows))
+        return path
+
+    def ac(self, name, values, f=(1e3, 1e4, 1e5)):
+        values = np.asarray(values, dtype=complex)
+        return self.write(name, ["frequency", "re", "im"], np.column_stack([f, values.real, values.imag]))
+
+    def test_ripple(self):
+        # gain 2 V/V; supply 2 mV/V at 1 kHz and 20 mV/V at 100 kHz; y common mode 20 uV/V throughout
+        gain = self.ac("gain.dat", [2, 2, 2 - 0.1j])
+        supply = self.ac("supply.dat", [2e-3j, 1e-2, -2e-2 * (2 - 0.1j) / 2])
+        ycm = self.ac("ycm.dat", [2e-5, 2e-5, 2e-5 * (2 - 0.1j) / 2])
+        done, figures = run_cli("ripple", gain, "--against", f"psrr={supply}", f"cmrr_y={ycm}", "--freq", "1e3", "1e5")
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertEqual(set(figures), {"psrr_1k_db", "psrr_100k_db", "cmrr_y_1k_db", "cmrr_y_100k_db"})
+        self.assertAlmostEqual(figures["psrr_1k_db"], 60, delta=1e-4)
+        self.assertAlmostEqual(figures["psrr_100k_db"], 40, delta=1e-4)
+        self.assertAlmostEqual(figures["cmrr_y_1k_db"], 100, delta=1e-4)
+        self.assertAlmostEqual(figures["cmrr_y_100k_db"], 100, delta=1e-4)
+
+    def test_resistance(self):
+        t = np.linspace(0, 30e-6, 3001)
+        outp = first_order_step(t, 10e-6, 2e-3, 2e-3 + 7e-3, 0.5e-6)
+        record = self.write("pd.dat", ["time", "outp"], np.column_stack([t, outp]))
+        done, figures = run_cli("resistance", record, "--y", "outp", "--before", "6e-6", "10e-6",
+                                "--after", "16e-6", "20e-6", "--current", "100e-9", "--prefix", "outp_")
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertEqual(set(figures), {"outp_step_mv", "outp_resistance_kohm"})
+        self.assertAlmostEqual(figures["outp_resistance_kohm"], 70, delta=1e-3)
+        self.assertAlmostEqual(figures["outp_step_mv"], 7, delta=1e-4)
+
+    def test_failures_exit_non_zero(self):
+        gain = self.ac("gain.dat", [2, 2, 2])
+        shifted = self.ac("shifted.dat", [1e-3, 1e-3, 1e-3], f=(1e3, 1e4, 2e5))
+        flat = self.ac("flat.dat", [0, 0, 0])
+        t = np.linspace(0, 30e-6, 3001)
+        slow = self.write("slow.dat", ["time", "outp"],
+                          np.column_stack([t, first_order_step(t, 10e-6, 0, 7e-3, 5e-6)]))
+        cases = {
+            "frequencies differ": ("ripple", gain, "--against", f"psrr={shifted}", "--freq", "1e3"),
+            "frequency not in the record": ("ripple", gain, "--against", f"psrr={gain}", "--freq", "2e3"),
+            "zero ripple": ("ripple", gain, "--against", f"psrr={flat}", "--freq", "1e3"),
+            "missing ripple record": ("ripple", gain, "--against", f"psrr={CASES / 'missing.dat'}", "--freq", "1e3"),
+            "garbled ripple record": ("ripple", gain, "--against", f"psrr={CASES / 'garbled_line.dat'}",
+                                      "--freq", "1e3"),
+            "ripple without a name": ("ripple", gain, "--against", str(gain), "--freq", "1e3"),
+            "unsettled node": ("resistance", slow, "--y", "outp", "--before", "6e-6", "10e-6",
+                               "--after", "16e-6", "20e-6", "--current", "100e-9"),
+            "missing column": ("resistance", slow, "--y", "outn", "--before", "6e-6", "10e-6",
+                               "--after", "16e-6", "20e-6", "--current", "100e-9"),
+            "garbled record": ("resistance", CASES / "garbled_line.dat", "--before", "6e-6", "10e-6",
+                               "--after", "16e-6", "20e-6", "--current", "100e-9"),
+        }
+        for name, arguments in cases.items():
+            with self.subTest(name):
+                done, figures = run_cli(*arguments)
+                self.assertNotEqual(done.returncode, 0)
+                self.assertEqual(figures, {})
+                self.assertIn("measure.py", done.stderr)
+
+
 if __name__ == "__main__":
     unittest.main()
