@@ -11,5 +11,7 @@ RYP yps yp 1k
 RYN yns yn 1k
 
 * output loads
-COP outp 0 2p
-CON outn 0 2p
+* every bench keeps 2 pF, and the load record sets cload
+.param cload=2p
+COP outp 0 {cload}
+CON outn 0 {cload}
