@@ -361,6 +361,20 @@ def step_resistance(t, v, before, after, current, settled=0.01):
     return float(level), float(resistance)
 
 
+def iq_phase(i_pos, i_neg, q_pos, q_neg):
+    """atan2(Q, I) in degrees, I and Q each half the difference of the runs with y and -y."""
+    in_phase, quadrature = (i_pos - i_neg) / 2, (q_pos - q_neg) / 2
+    if in_phase == 0 and quadrature == 0:
+        raise MeasureError("I and Q are both zero, no phase can be stated")
+    return float(np.degrees(np.arctan2(quadrature, in_phase)))
+
+
+def gain_match(full_scale_i, full_scale_q):
+    """Percent by which the in-phase channel's full scale differs from the quadrature one's."""
+    if full_scale_q == 0:
+        raise MeasureError("zero quadrature full scale, no match can be stated")
+    return abs(full_scale_i / full_scale_q - 1) * 100
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
@@ -507,6 +521,54 @@ def _resistance(record, options):
     return {"step_mv": resistance * options.current * 1e3, "resistance_kohm": resistance / 1e3}
 
 
+def _iq_function(record, options):
+    if options.inverted < options.t0 + options.period * options.periods:
+        raise MeasureError("the inverted window starts inside the first one")
+    phase = np.radians(options.phase)
+    shares = {"i": np.cos(phase) / 2, "q": np.sin(phase) / 2}
+    columns = {"i": options.i, "q": options.q}
+    figures, errors, averages = {}, {}, {}
+    t = record[options.x]
+    for channel, column in columns.items():
+        out = record[column]
+        for start, sign in ((options.t0, "pos"), (options.inverted, "neg")):
+            averages[channel, sign] = period_average(t, out, start, options.period, options.periods)
+        dc = period_average(t, out, options.dc[0], options.dc[1] - options.dc[0], 1)
+        errors[channel] = dc_to_average_error(dc, averages[channel, "pos"], shares[channel])
+        figures[f"dc_{channel}_mv"] = dc * 1e3
+        figures[f"average_{channel}_mv"] = averages[channel, "pos"] * 1e3
+        figures[f"error_{channel}_pct"] = errors[channel]
+    _, figures["error_pct"] = worst(errors, "greatest")
+    phase_deg = iq_phase(averages["i", "pos"], averages["i", "neg"], averages["q", "pos"], averages["q", "neg"])
+    figures["phase_deg"] = phase_deg
+    figures["phase_error_deg"] = phase_deg - options.phase
+    return figures
+
+
+def _iq_match(record, options):
+    full_scales = {}
+    for channel, column in (("i", options.i), ("q", options.q)):
+        _, full_scales[channel], _ = linearity(record[options.x], record[column], options.fs)
+    return {"match_pct": gain_match(full_scales["i"], full_scales["q"]),
+            "fullscale_i_mv": full_scales["i"] * 1e3, "fullscale_q_mv": full_scales["q"] * 1e3}
+
+
+def _iq_wakeup(record, options):
+    t = record[options.x]
+    ready_s = first_rise(t, record[options.ready], options.t0)
+    times, errors = {}, {}
+    for column in options.outputs:
+        times[column] = settle_time(t, record[column], options.t0, options.band) * 1e6
+        errors[column] = error_at(t, record[column], ready_s)
+    figures = {}
+    for column in options.outputs:
+        figures[f"time_{column}_us"] = times[column]
+        figures[f"error_at_ready_{column}_pct"] = errors[column]
+    _, figures["time_us"] = worst(times, "greatest")
+    _, figures["error_at_ready_pct"] = worst(errors, "greatest")
+    return figures
+
+
 def _parser():
     parser = argparse.ArgumentParser(prog="measure.py", description="Bench figures from an ngspice wrdata file.")
     kinds = parser.add_subparsers(dest="kind", required=True, metavar="KIND")
@@ -515,9 +577,9 @@ def _parser():
         sub = kinds.add_parser(name, help=summary)
         sub.add_argument("file", metavar="FILE")
         sub.add_argument("--x", default=x, metavar="COL", help=f"abscissa column (default {x})")
-        if y:
+        if y is True:
             sub.add_argument("--y", default="out", metavar="COL", help="ordinate column (default out)")
-        else:
+        elif y is False:
             sub.add_argument("--re", default="re", metavar="COL", help="real part column (default re)")
             sub.add_argument("--im", default="im", metavar="COL", help="imaginary part column (default im)")
         sub.add_argument("--prefix", default="", help="text put before every figure's name")
@@ -598,6 +660,30 @@ def _parser():
     sub.add_argument("--current", type=float, required=True, help="test current step into the node in A")
     sub.add_argument("--settled", type=float, default=0.01,
                      help="largest drift between a window's halves, as a share of the step (default 0.01)")
+
+    sub = kind("iq_function", _iq_function, "error_pct of both I/Q averages and phase_error_deg", "time", y=None)
+    sub.add_argument("--i", default="outi", metavar="COL", help="in-phase output column (default outi)")
+    sub.add_argument("--q", default="outq", metavar="COL", help="quadrature output column (default outq)")
+    sub.add_argument("--dc", type=float, nargs=2, required=True, metavar=("FROM", "TO"), help="DC window in s")
+    sub.add_argument("--t0", type=float, required=True, help="periodic window start in s")
+    sub.add_argument("--inverted", type=float, required=True, metavar="T",
+                     help="start in s of the periodic window with y inverted")
+    sub.add_argument("--period", type=float, required=True, help="period in s")
+    sub.add_argument("--periods", type=int, required=True, help="whole periods in each window")
+    sub.add_argument("--phase", type=float, default=60.0, help="y's lag behind x_I in degrees (default 60)")
+
+    sub = kind("iq_match", _iq_match, "match_pct of the two channels' swept full scales", "v-sweep", y=None)
+    sub.add_argument("--i", default="outi", metavar="COL", help="in-phase output column (default outi)")
+    sub.add_argument("--q", default="outq", metavar="COL", help="quadrature output column (default outq)")
+    sub.add_argument("--fs", type=float, default=0.15, help="full-scale input in V (default 0.15)")
+
+    sub = kind("iq_wakeup", _iq_wakeup, "worst time_us and error_at_ready_pct of several outputs", "time", y=None)
+    sub.add_argument("--outputs", nargs="+", default=["outi", "outq"], metavar="COL",
+                     help="output columns (default outi outq)")
+    sub.add_argument("--ready", default="rdy", metavar="COL",
+                     help="READY less its threshold, rising through 0 (default rdy)")
+    sub.add_argument("--t0", type=float, required=True, help="PD's fall in s")
+    sub.add_argument("--band", type=float, default=0.01, help="band as a share of final (default 0.01)")
 
     kind("pm", _pm, "pm_deg, crossover_hz of a return ratio", "frequency", y=False)
     kind("f3db", _f3db, "f3db_mhz of a transfer function", "frequency", y=False)
