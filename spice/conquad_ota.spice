@@ -75,8 +75,8 @@ XMU2   PLD   EN    VDDO  VDDO sg13_lv_pmos w=1u    l=0.5u  ng=1     $ power-down
 * Second stage
 * ------------------------------------------------------------------------------
 * DP drives OUTP, so SN is the non-inverting input for OUTP.
-XM6P   OUTP  DP    VDDO  VDDO sg13_lv_pmos w=120u  l=1u    ng=24    $ driver 40 uA, wide to lift DP
-XM6N   OUTN  DN    VDDO  VDDO sg13_lv_pmos w=120u  l=1u    ng=24    $ driver 40 uA, wide to lift DN
+XM6P   OUTP  DP    VDDO  VDDO sg13_lv_pmos w=120u  l=1u    ng=24    $ driver 32 uA, wide to lift DP
+XM6N   OUTN  DN    VDDO  VDDO sg13_lv_pmos w=120u  l=1u    ng=24    $ driver 32 uA, wide to lift DN
 XM7P   OUTP  IOTA  VSS   VSS  sg13_lv_nmos w=64u   l=4u    ng=16    $ sink 32 uA, 16 units
 XM7N   OUTN  IOTA  VSS   VSS  sg13_lv_nmos w=64u   l=4u    ng=16    $ sink 32 uA, 16 units
 XMU3   DP    EN    VDDO  VDDO sg13_lv_pmos w=1u    l=0.5u  ng=1     $ power-down pull-up
