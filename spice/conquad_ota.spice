@@ -12,7 +12,7 @@
 * ------------------------------------------------------------------------------
 * Every PMOS sits on VDDO behind one header on ENB, so that in power-down each
 * path from VDD passes this off device, and no switch sits in a signal line.
-XMH    VDDO  ENB   VDD   VDD  sg13_lv_pmos w=60u   l=2u    ng=6     $ header, 50 to 65 mV at 110 uA
+XMH    VDDO  ENB   VDD   VDD  sg13_lv_pmos w=60u   l=2u    ng=6     $ header, under 65 mV at 91 uA
 * Hold the headed rail low in power-down. Left floating, it and the nodes
 * behind it made the power-down operating point singular at ss, 1.32 V, -40 C.
 XMOFH  VDDO  ENB   VSS   VSS  sg13_lv_nmos w=0.15u l=0.5u  ng=1     $ pull-down, small against the header's leakage
