@@ -279,3 +279,156 @@ A further reading of the revised plan found the cases below.
      - Every margin is taken from node voltages against the Vdsat of a kit
        replica in the bench at the same terminal voltages.
      - saturation_margin rows on the extracted core
+
+5. Review of the built macro
+----------------------------
+
+The macro with both configurations in sign-off was reviewed by reading its
+netlists, benches, layout script, model, logic and flow, and by simulating
+outside CI at the crossings and with mismatch samples. Each finding below was
+shown with a measured case. Figures of the fixes come from `signoff sim` runs
+on the working tree and from the CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F16
+     - The model's offset and x feedthrough were typed-in zeros in one
+       package for every instance, so two I/Q channels could not differ.
+     - high
+     - @F16@
+     - @F16COVER@
+   * - F17
+     - The model's single pole gave -3 dB 7 to 25% below the transistors, and
+       could not show their overshoot.
+     - medium
+     - @F17@
+     - @F17COVER@
+   * - F18
+     - The sequencer bench read its expected edges from the sequencer's own
+       parameters, and the model was valid as soon as SHORT and PRECH fell,
+       so a release two counts early passed. The rail detector's trip and
+       delay in the model were typed in.
+     - high
+     - @F18@
+     - @F18COVER@
+   * - F19
+     - The triode-gate fault reached only the core schematic that the model
+       bench characterises, so the model row alone acted as an LVS check.
+     - medium
+     - The same patch is planted in the drawn core's configuration with
+       fails = "lvs", beside a comment that it is a schematic slip.
+     - LVS of the drawn core; the model row
+   * - F20
+     - The D trunks in the order D1 D2 D3 D4 coupled D2 and D3 by 12.8 fF and
+       D1 and D4 by 1.4 fF, and the extracted core passed y to its output
+       62.1 dB below full scale at 100 kHz at typ (59.3 dB at fast).
+     - medium
+     - Trunk order D1 D4 D3 D2, which gives 13.0 fF to both pairs: 84.1 dB at
+       typ and 81.4 dB at fast, and x feedthrough of the core alone from
+       115.4 to 129.0 dB at typ, with the area unchanged at 23,348 um2.
+     - core_yfeed row on the extracted core, at least 70 dB at every corner
+   * - F21
+     - The VSS port was a Metal2 patch 7 um inside the core on one via, and
+       54 uA returned through 0.16 um ring Metal1 (0.53 mV at the highest
+       VSS node, resistance extracted outside CI).
+     - low
+     - Metal1 bars outside both columns' source edges, a channel pad and a
+       Metal1 and Metal2 rail on the bottom edge with 36 via1 cuts. The rail
+       is the port. The highest VSS node sits 0.07 mV above it.
+     - LVS and DRC of the drawn core; the own rule measure
+   * - F22
+     - The datasheet omitted the input common-mode range, output load
+       limits, PSRR, CMRR, full scale against temperature, offset at each
+       corner and the output state in power-down, and the layout plot had no
+       labels or scale.
+     - medium
+     - `make integration` (benches/integration.py) writes
+       doc/integration.md, which the datasheet quotes with its run. The
+       layout plot names every unit, the columns, the trunk order and the
+       VSS rail, with a 20 um scale bar.
+     - doc/integration.md; datasheet section 12; `make layout-png`
+   * - F23
+     - At ss, 1.32 V, -40 C the sink line VBN was 21 mV short of final at
+       READY. The boost charged it only while PRECH was high, and an I/Q
+       macro doubles the gate on the line.
+     - medium
+     - The boost runs from EN to READY, and each channel's conquad_bias_out
+       adds six sink units at 7.5 uA, so the preset scales with the gate on
+       the line (doc/notes/bias-sink-boost-ready.md). VBN is within 0.9 mV
+       of final at READY at every corner, for one channel and for two.
+     - vbn_at_ready and iq_vbn_at_ready rows, at most 5 mV; the wakeup
+       benches print VBN at READY
+   * - F24
+     - The source-line preset drew 6.2 to 8.0 uA through its replica and
+       10 uA of IPS in operation, for a function used for 1.2 us.
+     - medium
+     - The replica is cut at both ends after PRECH and its follower parted
+       from VGP, so that nothing that moves at the release reaches the source
+       gate line (doc/notes/cmsrc-replica-cut-kick.md), and each channel's
+       IPS is cut after PRECH in conquad_bias_out. The single macro draws
+       183 uA at typ (218 uA before, with the OTA's output sinks of F28).
+     - active row; iq_active row; the wakeup rows judge the release
+   * - F25
+     - Two of six wake-up mismatch samples at ss, 1.32 V, -40 C with wcs
+       passives failed the power-down operating point, because the OTA's
+       headed rail floated.
+     - low
+     - A 0.15u/0.5u ENB pull-down holds VDDO low in power-down.
+     - @F25COVER@
+
+6. Review of plan revision 4
+----------------------------
+
+A fresh reading of revision 4 and the built netlists, by hand calculation,
+found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F26
+     - The I/Q phase taken as atan2 of one run's two averages reads offset,
+       about 2 degrees for each sigma of untrimmed offset at typ.
+     - high
+     - I and Q are each half the difference of the averages with y and with
+       y inverted, in one transient, so that offset and y feedthrough drop
+       out. The phase's spread over 40 mismatch samples is a record.
+     - iq_phase row, within 0.5 degrees at every corner; @F26COVER@
+   * - F27
+     - The source block's two PMOS sources drawn as one interdigitated row
+       would be about 693 um long, with the pair that sets most of the
+       offset spread over the longest distance.
+     - high
+     - A two-dimensional common-centroid array, when the source block is
+       drawn.
+     - not built yet; listed in signoff/pending
+   * - F28
+     - With blocks unchanged the pair would draw 416 uA against 400 uA.
+     - medium
+     - The preset cuts of F24, and the OTA's output sinks at 32 uA in place
+       of 40 uA, which leaves at least 55 degrees on the output CMFB loop.
+       The pair draws 348.5 uA at typ, tabulated line by line in the
+       datasheet (iq_current bench).
+     - iq_active row; active row; stability_cm_out row
+   * - F29
+     - A locked OTA row on the differential loop would guard the robust loop
+       and leave the output CMFB loop, which extraction loads most, to the
+       macro alone; the source block's stand-ins left out the summing nodes'
+       capacitance.
+     - medium
+     - Each block's own configuration, when the OTA and the source block
+       are drawn, holds its common-mode loop at 45 degrees with the summing
+       nodes' capacitance in its bench.
+     - not built yet; listed in signoff/pending
