@@ -1,6 +1,6 @@
-* model core : core schematic alone, difference current against y
+* model core : core schematic alone, difference current against y and x
 * ==============================================================================
-* core.sp : core gain and cubic term with the summing nodes held
+* core.sp : core gain, cubic term, offset and x feedthrough
 * ==============================================================================
 * SP and SN are held at 8/12 VDD, the level of the built summing-node loop.
 * VBN comes from a kit NMOS diode of one sink's size fed with 1.25 uA.
@@ -37,11 +37,16 @@ XCORE xp xn yp yn sp sn vbn 0 conquad_core
 
 .control
 save i(VSP) i(VSN)
+set wr_singlescale
+set wr_vecnames
+* y sweep at full-scale x
 dc VYD -0.15 0.15 0.005
 * current drawn from SP less that drawn from SN
 let out = i(VSN) - i(VSP)
-set wr_singlescale
-set wr_vecnames
 wrdata core.dat out
+* x sweep at y = 0
+dc VXD -0.15 0.15 0.005
+let out = i(VSN) - i(VSP)
+wrdata core_x.dat out
 .endc
 .end

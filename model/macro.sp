@@ -1,9 +1,10 @@
-* model macro : transistors at x full scale and y at +/-75 mV
+* model macro : transistors at x full scale, y at +/-75 mV and AC from y
 * ==============================================================================
-* macro.sp : DC conversion gain of the analog top in the ready state
+* macro.sp : DC conversion gain and response of the analog top, ready state
 * ==============================================================================
 * The blocks are wired as in conquad_analog, with the core as signoff gives it
 * (extracted once drawn) and the sequencer's outputs tied to the ready state.
+* The AC run is that of benches/bandwidth.sp.
 
 .include header.spice
 .include cells.spice
@@ -12,7 +13,7 @@
 .include inputs.inc
 
 .option num_threads=1
-.param xdc=0.15 ydc=0 yac=0
+.param xdc=0.15 ydc=0 yac=1
 
 * ready state
 XTHI hi vdd 0 sg13g2_tiehi
@@ -26,10 +27,14 @@ XBIAS vdd 0 ibias vbn vsref vocm iota icm ips hi lo lo hi conquad_bias
 
 .control
 save v(outp) v(outn)
-dc VYD -0.075 0.075 0.15
-let out = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
+dc VYD -0.075 0.075 0.15
+let out = v(outp) - v(outn)
 wrdata macro.dat out
+ac dec 40 1k 100meg
+let re = real(v(outp) - v(outn))
+let im = imag(v(outp) - v(outn))
+wrdata macro_ac.dat re im
 .endc
 .end

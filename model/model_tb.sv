@@ -5,11 +5,13 @@
 `timescale 1ns / 1ps
 
 // +mode=gain prints the settled output at y = +75 mV and -75 mV with x at
-// full scale, for the model bench. +mode=sweep writes the settled output at
-// each y from -150 mV to +150 mV with x at full scale. +mode=sines drives
-// x = A cos(wt) and y = A cos(wt - phase) at +freq_hz and writes the output
-// every +step_ns for +periods periods after 20 settling periods. +vdd sets
-// the supply.
+// full scale, for the model bench. +mode=ac drives y with a 10 mV cosine at
+// +points frequencies from +fstart_hz to +fstop_hz, log spaced, with x at full
+// scale, and writes the output's phasor at each against y's. +mode=sweep
+// writes the settled output at each y from -150 mV to +150 mV with x at full
+// scale. +mode=sines drives x = A cos(wt) and y = A cos(wt - phase) at
+// +freq_hz and writes the output every +step_ns for +periods periods after 20
+// settling periods. +vdd sets the supply.
 module model_tb;
 
     real    vdd      = 1.2;
@@ -30,11 +32,57 @@ module model_tb;
     real    step_ns   = 10.0;
     integer periods   = 20;
     integer points    = 301;
+    real    fstart_hz = 100.0e3;
+    real    fstop_hz  = 20.0e6;
     string  mode      = "sweep";
 
     real    pi = 3.14159265358979;
     real    t0;
+    real    re;
+    real    im;
     integer index;
+
+    // slowest time constant of the output response
+    function automatic real response_ns();
+        real wn;
+        wn = 2.0 * pi * conquad_params::FN_MHZ * 1.0e-3;
+        if (conquad_params::ZETA < 1.0)
+            return 1.0 / (conquad_params::ZETA * wn);
+        return 1.0 / (wn * (conquad_params::ZETA - $sqrt(conquad_params::ZETA ** 2 - 1.0)));
+    endfunction
+
+    // Phasor of the output against a 10 mV cosine on y at one frequency,
+    // after 10 response times and one period, over whole periods of at least
+    // 2 us. The output is sampled half a nanosecond off the model's steps.
+    task automatic phasor(input real freq_hz, output real re, output real im);
+        real    period_ns;
+        real    phase;
+        real    out;
+        integer cycles;
+        integer samples;
+
+        period_ns = 1.0e9 / freq_hz;
+        cycles    = $rtoi($ceil(2000.0 / period_ns));
+        samples   = $rtoi($ceil(period_ns * cycles));
+        t0        = $realtime + 0.5;
+        #0.5;
+        while ($realtime - t0 < 10.0 * response_ns() + period_ns) begin
+            y = 0.01 * $cos(2.0 * pi * freq_hz * ($realtime - t0) * 1.0e-9);
+            #1;
+        end
+        re = 0.0;
+        im = 0.0;
+        for (index = 0; index < samples; index = index + 1) begin
+            phase = 2.0 * pi * freq_hz * ($realtime - t0) * 1.0e-9;
+            y     = 0.01 * $cos(phase);
+            out   = outp - outn;
+            re    = re + out * $cos(phase);
+            im    = im - out * $sin(phase);
+            #1;
+        end
+        re = 2.0 * re / samples / 0.01;
+        im = 2.0 * im / samples / 0.01;
+    endtask
 
     conquad dut (
         .vdd   (vdd),
@@ -61,6 +109,8 @@ module model_tb;
         if ($value$plusargs("periods=%d", periods)) ;
         if ($value$plusargs("points=%d", points)) ;
         if ($value$plusargs("step_ns=%f", step_ns)) ;
+        if ($value$plusargs("fstart_hz=%f", fstart_hz)) ;
+        if ($value$plusargs("fstop_hz=%f", fstop_hz)) ;
 
         #1000 pd = 1'b0;
         #6000;
@@ -72,17 +122,25 @@ module model_tb;
         if (mode == "gain") begin
             x = amplitude;
             y = amplitude / 2.0;
-            #(40 * conquad_params::TAU_NS);
+            #(40 * response_ns());
             $display("vout_pos = %.9e", outp - outn);
             y = -amplitude / 2.0;
-            #(40 * conquad_params::TAU_NS);
+            #(40 * response_ns());
             $display("vout_neg = %.9e", outp - outn);
+        end else if (mode == "ac") begin
+            x = amplitude;
+            $display("frequency re im");
+            for (integer point = 0; point < points; point = point + 1) begin
+                freq_hz = fstart_hz * (fstop_hz / fstart_hz) ** (1.0 * point / (points - 1));
+                phasor(freq_hz, re, im);
+                $display("%.9e %.9e %.9e", freq_hz, re, im);
+            end
         end else if (mode == "sweep") begin
             x = amplitude;
             $display("y out");
             for (index = 0; index < points; index = index + 1) begin
                 y = -amplitude + 2.0 * amplitude * index / (points - 1);
-                #(20 * conquad_params::TAU_NS);
+                #(20 * response_ns());
                 $display("%.9e %.9e", y, outp - outn);
             end
         end else begin

@@ -63,14 +63,23 @@ def phasor(t, v, t_start, freq, periods):
 
 def sine_feedthrough(t, out, amplitude=X_AMPLITUDE, freq=X_FREQ, t_start=TONE_T0, periods=TONE_PERIODS):
     """Signed feedthrough in V/V of a sine drive amplitude * sin(wt): the tone's
-    amplitude over the drive's, with the sign of its part in phase with the drive."""
+    amplitude over the drive's, with the sign of its part in phase with the drive.
+
+    A static feedthrough lags the drive by the output's response only, a few
+    degrees at 100 kHz. A tone more than 60 degrees off both phases has no
+    sign, and fails. A tone below 1e-9 of the drive, the solver's floor, is
+    zero.
+    """
     if amplitude <= 0:
         raise MeasureError(f"drive amplitude {amplitude:g} must be positive")
     tone = phasor(t, out, t_start, freq, periods)
+    if abs(tone) < 1e-9 * amplitude:
+        return 0.0
     # a sin(wt) has the phasor -j a
     in_phase = -tone.imag
-    if in_phase == 0:
-        raise MeasureError("the tone has no part in phase with the drive, so its sign is unknown")
+    if abs(in_phase) < 0.5 * abs(tone):
+        raise MeasureError(f"the tone {abs(tone):g} V lies more than 60 deg off the drive's phase, "
+                           "so its sign is unknown")
     return float(np.sign(in_phase) * abs(tone) / amplitude)
 
 

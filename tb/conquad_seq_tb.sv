@@ -79,9 +79,13 @@ module conquad_seq_tb;
     // -------------------------------------------------------------------------
     // Sequence edges, in CLK falls after the release of the model's clear
     // -------------------------------------------------------------------------
-    int en_edge;
-    int release_edge;
-    int ready_edge;
+    // From the sequencer's specification, not from its parameters, so that a
+    // count slip in the RTL fails here: EN after the two-flop synchroniser,
+    // SHORT and PRECH released after 12 bias cycles, READY after 21 settling
+    // cycles.
+    localparam int en_edge      = 2;
+    localparam int release_edge = 14;
+    localparam int ready_edge   = 35;
 
     function automatic logic [3:0] expected(logic power_down, int falls);
         if (power_down) return POWER_DOWN;
@@ -205,11 +209,15 @@ module conquad_seq_tb;
     // -------------------------------------------------------------------------
     // Power-down and wake-up
     // -------------------------------------------------------------------------
-    // Drop PD a quarter period after a CLK rise, so that the clear's release
-    // falls between CLK edges and every count is exact.
+    // Drop PD so that the clear's release, CLEAR_DELAY_NS later, falls a
+    // quarter period after a CLK rise, between CLK edges, and every count is
+    // exact.
+    localparam real PD_PHASE_NS = HALF_NS / 2 - CLEAR_DELAY_NS
+                                  + 2.0 * HALF_NS * $ceil((CLEAR_DELAY_NS - HALF_NS / 2) / (2.0 * HALF_NS));
+
     task automatic drop_pd(string label);
         @(posedge clk);
-        #(HALF_NS / 2);
+        #(PD_PHASE_NS);
         falls         = 0;
         en_changes    = 0;
         short_changes = 0;
@@ -278,7 +286,8 @@ module conquad_seq_tb;
                         label, ready_changes, ready_at, ready_edge));
 
         // output settled at READY and after it
-        target = K * X_DIFF * Y_DIFF * (1.0 + C3 * Y_DIFF * Y_DIFF) + OFFSET + FEEDTHROUGH * X_DIFF;
+        target = K * X_DIFF * Y_DIFF * (1.0 + C3 * Y_DIFF * Y_DIFF) + dut.OFFSET
+                 + dut.FEEDTHROUGH * X_DIFF;
         check(magnitude(final_out - target) <= SETTLED * magnitude(target),
               $sformatf("%s: final output %0.6f V, model transfer %0.6f V", label, final_out,
                         target));
@@ -345,10 +354,6 @@ module conquad_seq_tb;
     end
 
     initial begin
-        en_edge      = dut.sequencer.SYNC_CYCLES;
-        release_edge = en_edge + dut.sequencer.BIAS_CYCLES;
-        ready_edge   = release_edge + dut.sequencer.SETTLE_CYCLES;
-
         repeat (3) @(posedge clk);
         watching = 1'b1;
         repeat (2) @(posedge clk);
