@@ -40,6 +40,7 @@ module model_tb;
     real    t0;
     real    re;
     real    im;
+    real    at_zero;
     integer index;
 
     // slowest time constant of the output response
@@ -54,7 +55,9 @@ module model_tb;
     // Phasor of the output against a 10 mV cosine on y at one frequency,
     // after 10 response times and one period, over whole periods of at least
     // 2 us. The output is sampled half a nanosecond off the model's steps.
-    task automatic phasor(input real freq_hz, output real re, output real im);
+    // Subtract the output at y = 0 first: the window is whole nanoseconds, not
+    // exactly whole periods, and would let an offset leak into the phasor.
+    task automatic phasor(input real freq_hz, input real at_zero, output real re, output real im);
         real    period_ns;
         real    phase;
         real    out;
@@ -75,7 +78,7 @@ module model_tb;
         for (index = 0; index < samples; index = index + 1) begin
             phase = 2.0 * pi * freq_hz * ($realtime - t0) * 1.0e-9;
             y     = 0.01 * $cos(phase);
-            out   = outp - outn;
+            out   = outp - outn - at_zero;
             re    = re + out * $cos(phase);
             im    = im - out * $sin(phase);
             #1;
@@ -129,10 +132,12 @@ module model_tb;
             $display("vout_neg = %.9e", outp - outn);
         end else if (mode == "ac") begin
             x = amplitude;
+            #(40 * response_ns());
+            at_zero = outp - outn;
             $display("frequency re im");
             for (integer point = 0; point < points; point = point + 1) begin
                 freq_hz = fstart_hz * (fstop_hz / fstart_hz) ** (1.0 * point / (points - 1));
-                phasor(freq_hz, re, im);
+                phasor(freq_hz, at_zero, re, im);
                 $display("%.9e %.9e %.9e", freq_hz, re, im);
             end
         end else if (mode == "sweep") begin

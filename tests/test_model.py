@@ -484,9 +484,9 @@ class Model(unittest.TestCase):
         self.assertAlmostEqual(out["channel_pos"], product + 0.012 + 0.03 * 0.15, delta=1e-6)
         self.assertAlmostEqual(out["channel_neg"], -product + 0.012 - 0.03 * 0.15, delta=1e-6)
 
-    def model_f3db(self, fn_mhz, zeta):
+    def model_f3db(self, fn_mhz, zeta, **changes):
         text = self.run_bench(ROOT / "model" / "model_tb.sv", "+mode=ac", "+fstart_hz=100e3", "+fstop_hz=20e6",
-                              "+points=31", FN_MHZ=fn_mhz, ZETA=zeta)
+                              "+points=31", FN_MHZ=fn_mhz, ZETA=zeta, **changes)
         f, re_part, im_part = records.read_columns(text, ["frequency", "re", "im"])
         # at 100 kHz, the phasor is K x = 1.95, lagging y by about 2 zeta f/fn
         self.assertAlmostEqual(np.hypot(re_part[0], im_part[0]), 13.0 * 0.15, delta=0.02)
@@ -498,6 +498,12 @@ class Model(unittest.TestCase):
             with self.subTest(fn_mhz=fn_mhz, zeta=zeta):
                 expected = characterise.second_order_f3db(fn_mhz * 1e6, zeta)
                 self.assertAlmostEqual(self.model_f3db(fn_mhz, zeta) / expected, 1, delta=0.01)
+
+    def test_response_bandwidth_ignores_offset(self):
+        # 0.7 V of offset and feedthrough at full-scale x against a 20 mV tone
+        expected = characterise.second_order_f3db(2.6e6, 0.88)
+        self.assertAlmostEqual(self.model_f3db(2.6, 0.88, OFFSET=0.1, FEEDTHROUGH=-4.0) / expected, 1,
+                               delta=0.01)
 
     def test_early_release_leaves_no_output(self):
         # the sequencer releases 1200 ns after EN
