@@ -159,10 +159,20 @@ MODEL_FIGURES = [
     ("cf_pf", "feedback capacitor Cf", "pF"),
     ("ota_gain_db", "OTA open-loop gain", "dB"),
     ("ota_unity_mhz", "OTA unity-gain frequency", "MHz"),
-    ("tau_ns", "output time constant TAU_NS", "ns"),
+    ("fn_mhz", "response natural frequency FN_MHZ", "MHz"),
+    ("zeta", "response damping ZETA", ""),
+    ("offset_mv", "nominal offset OFFSET", "mV"),
+    ("feedthrough_mv_per_v", "nominal x feedthrough FEEDTHROUGH", "mV/V"),
+    ("bias_settle_ns", "bias settling BIAS_SETTLE_NS", "ns"),
+    ("vbn_settle_ns", "sink line VBN settling, 1%", "ns"),
+    ("rail_trip_v", "rail-good trip RAIL_DETECT_V", "V"),
+    ("clear_delay_ns", "clear delay CLEAR_DELAY_NS", "ns"),
     ("model_gain", "model DC conversion gain K(1 + C3 y^2)", "1/V"),
     ("transistor_gain", "transistors' DC conversion gain", "1/V"),
     ("gain_error_pct", "difference, percent of the transistors'", "%"),
+    ("model_f3db_mhz", "model -3 dB frequency from y", "MHz"),
+    ("transistor_f3db_mhz", "transistors' -3 dB frequency from y", "MHz"),
+    ("bandwidth_error_pct", "difference, percent of the transistors'", "%"),
 ]
 
 
