@@ -2,7 +2,7 @@
 # ==============================================================================
 # results.py : results tables of a sign-off run for the docs
 # ==============================================================================
-# Rewrites the tables between '<!-- results NAME FORM -->' and
+# Rewrites the tables between '<!-- results NAME FORM [PREFIX] -->' and
 # '<!-- end results -->' in the given documents, from the run folder
 # build/signoff/NAME of each configuration (report.json, spec/values.csv).
 import argparse
@@ -15,7 +15,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ["typ", "slow", "fast"]
-MARKER = re.compile(r"(<!-- results (\S+) (full|worst|model) -->\n)(.*?)(<!-- end results -->)", re.DOTALL)
+MARKER = re.compile(r"(<!-- results (\S+) (full|worst|model)(?: (\w+))? -->\n)(.*?)(<!-- end results -->)", re.DOTALL)
 STATUS = {"pass": "met", "fail": "missed", "pending": "open, listed"}
 
 # where each row's figure comes from, beyond the core's extraction
@@ -204,10 +204,20 @@ def model_table(runs_spec):
     return lines
 
 
-def tables(runs, name, form):
+def select(rows, prefix):
+    """The rows whose names begin with prefix, all rows without one."""
+    if not prefix:
+        return rows
+    chosen = [row for row in rows if row["name"].startswith(prefix)]
+    if not chosen:
+        raise ResultsError(f"no row begins with {prefix!r}")
+    return chosen
+
+
+def tables(runs, name, form, prefix=None):
     if form == "model":
         return model_table(runs / name / "spec")
-    rows = load_rows(ROOT / "signoff" / f"{name}.toml")
+    rows = select(load_rows(ROOT / "signoff" / f"{name}.toml"), prefix)
     values = load_values(runs / name / "spec" / "values.csv")
     status = load_status(runs / name / "report.json")
     return (full_table if form == "full" else worst_table)(rows, values, status)
@@ -215,8 +225,8 @@ def tables(runs, name, form):
 
 def rewrite(text, runs):
     def replace(match):
-        lines = tables(runs, match.group(2), match.group(3))
-        return match.group(1) + "\n".join(lines) + "\n" + match.group(5)
+        lines = tables(runs, match.group(2), match.group(3), match.group(4))
+        return match.group(1) + "\n".join(lines) + "\n" + match.group(6)
     new, count = MARKER.subn(replace, text)
     if count == 0:
         raise ResultsError("no results markers")

@@ -97,6 +97,13 @@ class Inputs(unittest.TestCase):
             with self.assertRaises(results.ResultsError):
                 results.printed_figures(pathlib.Path(folder) / "missing.log")
 
+    def test_prefix_selects_rows(self):
+        rows = [{"name": "iq_phase"}, {"name": "linearity"}, {"name": "iq_active"}]
+        self.assertEqual([row["name"] for row in results.select(rows, "iq_")], ["iq_phase", "iq_active"])
+        self.assertEqual(results.select(rows, None), rows)
+        with self.assertRaises(results.ResultsError):
+            results.select(rows, "nothing_")
+
     def test_document_without_markers_fails(self):
         with self.assertRaises(results.ResultsError):
             results.rewrite("# no tables here\n", pathlib.Path("build/signoff"))

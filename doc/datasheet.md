@@ -25,6 +25,11 @@ ground, and PMOS current sources set by a second common-mode loop supply the
 core's common-mode current. A SystemVerilog sequencer on its own switched rail
 brings the macro out of power-down.
 
+A second macro, conquad_iq, holds two such channels on one y input, one bias
+block and one sequencer, for I/Q demodulation. The chip feeds it two
+references 90° apart, and its two outputs average to the in-phase and
+quadrature parts of the response at once (section 13).
+
 All offsets are untrimmed. The macro has no trim or calibration input.
 
 ## 2. Block diagram
@@ -42,9 +47,10 @@ The blocks and their connections are shown below.
         | 4 sinks         |   VS loop ---+   +-----/\/\/--||-----+
         +-----------------+
                  ^ VBN
-   IBIAS --> conquad_bias (mirrors, VS, VOCM, sink preset) <-- EN
+   IBIAS --> conquad_bias (mirror, VS, VOCM, sink master) <-- EN
+               +--> conquad_bias_out (IOTA, ICM, IPS, sink line boost)
    PD, CLK --> conquad_iso (switched rail, clock gate, clamps) <--> conquad_seq
-                 --> EN, SHORT, PRECH, READY
+                 --> EN, SHORT, PRECH, READY, WAKE
 ```
 
 The blocks are listed below with the file that holds each.
@@ -54,9 +60,21 @@ The blocks are listed below with the file that holds each.
 | conquad_core | spice/conquad_core.spice, layout/conquad_core.tcl | triode quad, followers, sinks and dummies, drawn and extracted |
 | conquad_cmsrc | spice/conquad_cmsrc.spice | PMOS sources of the summing nodes and their common-mode loop, source-line preset |
 | conquad_ota | spice/conquad_ota.spice | two-stage Miller OTA, output CMFB, feedback network, output short |
-| conquad_bias | spice/conquad_bias.spice | IBIAS mirrors, VS and VOCM divider, sink bias, power-down cuts |
-| conquad_iso | spice/conquad_iso.spice | sequencer rail header, rail-good detector, clock gate, output clamps |
+| conquad_bias | spice/conquad_bias.spice | IBIAS mirror, VS and VOCM divider, sink master, power-down cuts |
+| conquad_bias_out | spice/conquad_bias_out.spice | one channel's IOTA, ICM and IPS outputs and its share of the sink line boost |
+| conquad_iso | spice/conquad_iso.spice | sequencer rail header, rail-good detector, clock gate, output clamps, wake-up window |
 | conquad_seq | rtl/conquad_seq.sv | wake-up sequencer |
+
+The levels above the leaf blocks are listed below.
+
+| Level | File | Contents |
+|---|---|---|
+| conquad_channel | spice/conquad_channel.spice | conquad_core, conquad_cmsrc and conquad_ota |
+| conquad_analog | spice/conquad_analog.spice | one channel, conquad_bias and one conquad_bias_out |
+| conquad_control | spice/conquad_control.spice | conquad_iso and the co-simulated conquad_seq |
+| conquad | spice/conquad.spice | conquad_analog and conquad_control |
+| conquad_iq_analog | spice/conquad_iq_analog.spice | two channels, conquad_bias and two conquad_bias_out |
+| conquad_iq | spice/conquad_iq.spice | conquad_iq_analog and conquad_control |
 
 ## 3. Pins
 
@@ -376,30 +394,128 @@ through the sense resistors to the other output. Both outputs rest about
 following stage therefore sees both outputs near VSS in power-down, not at
 0.5·VDD. Only the fast corner was run.
 
-## 13. Real-number model
+## 13. I/Q macro
+
+conquad_iq holds two channels of the macro on one pair of y pins, with one
+bias block, one interface block and one sequencer. The chip drives the
+in-phase channel's x with its excitation and the quadrature channel's x with
+the same sine shifted by 90°. With y = B·cos(ωt − φ) and both references of
+amplitude A, the in-phase output averages to ½·k·A·B·cos φ and the quadrature
+output to ½·k·A·B·sin φ, so one pair of averages gives the magnitude and phase
+of the sensor's response. Each channel is the core, the source block and the
+OTA of conquad as they are, with its own IOTA, ICM and IPS mirror outputs
+(conquad_bias_out), so that no current-setting diode shares its gate line
+with the other channel. VBN, VSREF and VOCM are gate lines and are shared.
+
+### 13.1 Pins
+
+The I/Q macro's pins are listed below. Each analog input is driven through
+1 kΩ and each output carries 2 pF, as for conquad.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | as conquad |
+| XIP, XIN | input | in-phase reference, as conquad's x |
+| XQP, XQN | input | quadrature reference, as conquad's x |
+| YP, YN | input | signal y, shared by both channels, as conquad's y |
+| OUTIP, OUTIN | output | in-phase product, as conquad's output |
+| OUTQP, OUTQN | output | quadrature product, as conquad's output |
+| IBIAS | input | one 10 µA reference for both channels |
+| PD, CLK, READY | as conquad | one sequencer, READY once both outputs are within 1% |
+
+Each y pin drives eight followers, twice the gate of conquad's.
+
+### 13.2 Rows
+
+The I/Q rows of the sign-off are listed below at every corner, from the CI run
+named in the README, with both cores extracted. The main function feeds
+x_I = 150 mV cos ωt, x_Q = 150 mV sin ωt and y = 150 mV cos(ωt − 60°) at
+50 kHz, and holds each output's average against its share (½·cos 60° and
+½·sin 60°) of its own channel's DC product. The phase is atan2(Q, I) less 60°,
+with I and Q each half the difference of the averages with y and with y
+inverted in the same transient, so that the untrimmed offsets and y
+feedthrough drop out. The gain match compares the two channels' slopes from a
+y sweep at x full scale.
+
+<!-- results conquad full iq_ -->
+<!-- end results -->
+
+@IQPHASE@
+
+### 13.3 Supply current
+
+The pair's supply current at typical, from an operating point of the analog
+top held ready with x and y at +150 mV (`signoff sim signoff/conquad.toml
+iq_current --corner typ` on commit @IQCURRENTCOMMIT@), is listed line by
+line below. Each line is the drain current of the device that feeds it from
+VDD, and the cores draw through the PMOS sources.
+
+@IQCURRENT@
+
+### 13.4 Records
+
+@IQRECORDS@
+
+### 13.5 Area
+
+The I/Q macro is estimated at about 0.173 mm², against 0.091 mm² for conquad
+(section 16). The two cores are the same drawn cell, to be placed mirrored
+side by side with the y lines symmetric to both.
+
+## 14. Real-number model
 
 model/conquad.sv is a SystemVerilog real-number model of the macro, pin for
 pin. Its output difference is
 
     vout = K·x·y·(1 + C3·y²) + OFFSET + FEEDTHROUGH·x
 
-through one pole of time constant TAU_NS. The outputs sit at VOCM·VDD while
-EN is low or SHORT and PRECH are high. The sequencer inside the model is
-rtl/conquad_seq.sv itself, behind the same clock gate as conquad_iso, and its
-clear is held for 150 ns (CLEAR_DELAY_NS) after PD falls, as the rail-good
-detector holds it. The parameters come from block simulations at each corner
-(model/characterise.py): the core schematic alone with its summing nodes
-held at 2/3 VDD for K and C3, the feedback network alone for Rf and Cf, and
-the OTA alone for its open-loop gain and unity-gain frequency. Then
+through a second-order response of natural frequency FN_MHZ and damping
+ZETA. OFFSET and FEEDTHROUGH are parameters of each instance, with the
+package's nominal values as defaults, so that two channels can carry
+different mismatch draws. The outputs sit at VOCM·VDD while EN is low or
+SHORT and PRECH are high. The sequencer inside the model is rtl/conquad_seq.sv
+itself, behind the same clock gate as conquad_iso. Its clear is released
+CLEAR_DELAY_NS after PD is low with the supply above RAIL_DETECT_V, as the
+rail-good detector does. SHORT and PRECH must stay high for BIAS_SETTLE_NS
+after EN rises. After an earlier release both outputs are NaN until EN falls,
+because the model does not follow the recovery from presets cut on an
+unsettled bias.
 
-    K = (I(SP) - I(SN)) / (x·y) · Rf · A / (1 + A)
-    TAU_NS = Rf·Cf + 1 / (2π·f1)
+The parameters come from block simulations at each corner
+(model/characterise.py). The core schematic alone, with its summing nodes
+held at 2/3 VDD, gives K and C3 from a y sweep at full-scale x, and the offset
+and feedthrough from that sweep's constant term and from an x sweep at y = 0.
+The feedback network alone gives Rf and Cf, and the OTA alone its open-loop
+gain A. Then
 
-OFFSET and FEEDTHROUGH are zero, as in the nominal schematic; their mismatch
-values are in section 11. The model bench then runs the model in Icarus and
-the analog top with the extracted core at x full scale and y at ±75 mV, and
-compares the two DC conversion gains. The table below gives the parameters
-and the agreement at each corner from the CI run.
+    K = g1 / X · Rf · A / (1 + A)
+    OFFSET = (c0 − gx · X) · Rf · A / (1 + A)
+    FEEDTHROUGH = gx · Rf · A / (1 + A)
+
+with g1 and c0 the y sweep's linear and constant terms, gx the x sweep's slope
+and X the full scale of 150 mV. The OTA closed through its feedback network
+with the core on its summing nodes gives the response, and FN_MHZ and ZETA
+are those of the second order with that run's -3 dB frequency and its phase
+there. conquad_bias and conquad_bias_out in the analog top, from power-down
+with SHORT and PRECH high, give BIAS_SETTLE_NS as the latest 1% settling of
+IOTA, ICM, IPS, VSREF and VOCM after EN. The sink line VBN is left out, since
+the boost holds it until READY and the core's gain moves 0.4% with the sinks
+40% short. conquad_iso gives RAIL_DETECT_V from a supply sweep with PD low,
+and CLEAR_DELAY_NS from a PD fall with the kit-cell sequencer on its rail.
+
+The nominal offset and feedthrough lie at the solver's floor, as the
+schematic cancels both. Their spreads, OFFSET_SIGMA = 5.9 mV and
+FEEDTHROUGH_SIGMA = 0.0043 V/V, come from the 40 mismatch samples of the
+yield and feedthrough_mismatch benches at slow (`make model-spreads` on
+commit 974ad55, model/spreads.toml), and are written into every corner's
+package.
+
+The model bench then runs the model in Icarus and the analog top with the
+extracted core at x full scale. It compares the DC conversion gains at
+y = ±75 mV (row model, 3%) and the -3 dB frequencies from y (row
+model_bandwidth, 10%), the model's being measured on the model itself. The
+table below gives the parameters and the agreement at each corner from the CI
+run.
 
 <!-- results conquad model -->
 | Parameter or figure | typ | slow | fast | Unit |
@@ -421,10 +537,11 @@ transistors use the drawn core, the row also holds the drawn core to its
 schematic within 3%.
 
 model/conquad_params.sv holds the typical corner's parameters and is
-regenerated with `make model-params`. Records too long for CI run on the
-model with `make model-records`; doc/model-records.md quotes them.
+regenerated with `make model-params`, after `make model-spreads` where the
+mismatch spreads change. Records too long for CI run on the model with
+`make model-records`, and doc/model-records.md quotes them.
 
-## 14. Sequencer
+## 15. Sequencer
 
 The sequencer is one SystemVerilog module with an asynchronous clear on PD, a
 two-flop synchroniser, and outputs EN, SHORT, PRECH and READY straight from
@@ -433,16 +550,20 @@ flops. Its counts are SYNC_CYCLES = 2, BIAS_CYCLES = 12 and SETTLE_CYCLES =
 cells in the power-down and rail-up benches.
 
 Its self-checking bench (tb/conquad_seq_tb.sv) runs around the model in
-Icarus and checks the order and cycle counts of the outputs, PD raised in
-every phase, CLK stopped and restarted, and READY only with the model's
-output within 1% of final. The reset test counts unknown outputs after the
+Icarus. It checks the order and cycle counts of the outputs against the
+sequence's own edges, typed into the bench: EN at the 2nd, the release of
+SHORT and PRECH at the 14th and READY at the 35th clock fall after the
+clear's release. It also checks PD raised in every phase, CLK stopped and
+restarted, and READY only with the model's output within 1% of final. The
+model's bias settling time makes a release before the bias has settled fail
+as well. The reset test counts unknown outputs after the
 clear on the RTL and on the kit-cell netlist. The kit's stock OpenROAD flow
 routes the sequencer at the kit's slow (1.08 V, 125 °C) and fast (1.32 V,
 -40 °C) Liberty corners with a 5% derate. The kit has no cell Liberty at the
 macro's own corners. The rows logic_bench, logic_reset, flow_violations,
 flow_setup and flow_hold in section 5 give the results.
 
-## 15. Layout and area
+## 16. Layout and area
 
 The drawn core is placed by a Magic script from the kit's device generators
 (layout/conquad_core.tcl) and passes the kit's DRC and LVS. Sinks and
@@ -452,40 +573,52 @@ triode quad is one column, MT1 MT4 MT2 MT3 MT3 MT2 MT4 MT1. With two units a
 device, the followers' and triode devices' second moments are not equal, so
 only a linear gradient cancels there. The project's own rule script
 (layout/rules.py) measures LU.b and the wide-metal spacing rules on the GDS,
-since the kit's deck misses a long device with one distant tap.
+since the kit's deck misses a long device with one distant tap. The D trunks
+in the channel run in the order D1 D4 D3 D2, which makes the two pairs that
+would pass y across the summing nodes equal neighbours, and the extracted core
+alone passes y to its output at least 81 dB below full scale at 100 kHz (row
+core_yfeed). VSS leaves the core on a Metal1 and Metal2 rail along its bottom
+edge, fed by Metal1 bars outside the triode and sink columns' source edges.
+The plot below names each unit and the column ends' dummies, with a 20 µm
+scale bar (`make layout-png`).
 
 ![Drawn core](conquad_core_layout.png)
 
 The drawn core measures 23,348 µm² (about 114 µm by 205 µm,
 conquad_core.area_um2 of the CI run) for 15,300 µm² of gate area. The other
-blocks are not drawn. The estimate below scales each block's device area by
-the core's ratio of drawn area to gate area (1.53), takes twice the body area
-for the resistors (heads and spacing) and 1.3 times the plate area for the
-capacitors, and adds 20% for wiring between blocks.
+blocks are not drawn. The estimate below (`python3 doc/area.py --core 23348`)
+scales each block's gate area by the core's ratio of drawn area to gate area
+(1.53), takes twice the body area for the resistors (heads and spacing) and
+1.3 times the plate area for the capacitors, and adds 1,500 µm² for the
+sequencer's 45 kit cells and 20% for wiring between blocks. The I/Q macro
+counts two cores, source blocks, OTAs and bias output sets, and one bias
+block, interface block and sequencer.
 
 | Block | MOS gate area | rppd body | cap_cmim plates | Estimated area |
 |---|---|---|---|---|
-| conquad_core | 15,300 µm² | | | 23,348 µm² (drawn) |
-| conquad_cmsrc | 11,120 µm² | 240 µm² | 1,332 µm² | 19,200 µm² |
-| conquad_ota | 2,174 µm² | 2,348 µm² | 2,260 µm² | 11,000 µm² |
-| conquad_bias | 8,916 µm² | 920 µm² | | 15,500 µm² |
-| conquad_iso | 244 µm² | | 196 µm² | 600 µm² |
-| conquad_seq | 45 kit cells | | | 1,500 µm² at 60% use |
-| wiring | | | | 14,200 µm² |
-| whole macro | | | | about 85,000 µm² (0.085 mm²) |
+| conquad_core | 15,300 µm² |  |  | 23,348 µm² (drawn) |
+| conquad_cmsrc | 11,150 µm² | 240 µm² | 1,332 µm² | 19,227 µm² |
+| conquad_ota | 2,046 µm² | 2,348 µm² | 2,260 µm² | 10,757 µm² |
+| conquad_bias | 2,337 µm² | 920 µm² |  | 5,407 µm² |
+| conquad_bias_out | 9,844 µm² |  |  | 15,022 µm² |
+| conquad_iso | 244 µm² |  | 196 µm² | 627 µm² |
+| conquad, with the sequencer and 20% wiring | | | | about 91,065 µm² (0.091 mm²) |
+| conquad_iq, with the sequencer and 20% wiring | | | | about 173,091 µm² (0.173 mm²) |
 
-## 16. Verification
+## 17. Verification
 
 The sign-off command `signoff` runs every row above at each corner, with
 40-sample mismatch runs where matching matters, and requires DRC, LVS and
-extraction of the drawn core. Four planted faults, each a patch applied to a
-copy of the project, show that the sign-off sees a slip of each kind.
+extraction of the drawn core. Five planted faults, each a patch applied to a
+copy of the project, show that the sign-off sees a slip of each kind. One of
+them is planted in both configurations.
 
 | Fault | Where | Caught by |
 |---|---|---|
-| a triode gate on the other x phase | spice/conquad_core.spice | the model row, as the model's gain moves past 3% |
+| a triode gate on the other x phase | spice/conquad_core.spice | LVS of the drawn core, as only the schematic is patched, and the model row, as the model's gain moves past 3% |
 | an exchanged CMFB error pair | spice/conquad_ota.spice | the full-scale row, as the output common mode latches |
 | a release before the bias count | rtl/conquad_seq.sv | the sequencer bench |
+| bias and settle counts cut to 1 and 6 cycles | rtl/conquad_seq.sv | the sequencer bench, by its typed-in edges and the model's bias settling time |
 | a dummy gate left unconnected | layout/conquad_core.tcl | LVS of the drawn core |
 
 Open items are listed in signoff/pending, which CI prints.
