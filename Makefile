@@ -6,7 +6,7 @@ BUILD_DIR ?= build
 PYTHON    ?= python3
 SIGNOFF   ?= signoff
 
-.PHONY: all signoff test generated clean trade crossings plots integration
+.PHONY: all signoff test generated clean trade crossings plots integration iq-records
 
 all: seq layout
 
@@ -31,7 +31,9 @@ test:
 # Records outside CI
 # ------------------------------------------------------------------------------
 # Both run for many minutes and write their tables under build/, which
-# doc/trade-study.md and doc/crossings.md quote with the run.
+# doc/trade-study.md and doc/crossings.md quote with the run.  The crossings
+# run ends with the wake-up mismatch samples at one crossing, and exits
+# non-zero when a row is not met or a sample gives no value.
 
 trade: all
 	$(PYTHON) benches/trade.py
@@ -45,6 +47,13 @@ crossings: all
 
 integration: all
 	$(PYTHON) benches/integration.py
+
+# The I/Q phase spread and crosstalk records run under benches/iq_records.toml
+# on the analog top held ready, and write doc/iq-records.md.  The script
+# exits non-zero when an item is not decided.
+
+iq-records: all
+	$(PYTHON) benches/iq_records.py
 
 # ------------------------------------------------------------------------------
 # Datasheet plots

@@ -375,6 +375,30 @@ def gain_match(full_scale_i, full_scale_q):
         raise MeasureError("zero quadrature full scale, no match can be stated")
     return abs(full_scale_i / full_scale_q - 1) * 100
 
+
+def tone_at_level(t, out, t0, freq, periods, sweep, sweep_out, full_scale_in, tolerance):
+    """(rejection_db, full_scale, tone, level) of a tone against the full scale of a two-sided sweep.
+
+    The record's average over the tone window is its level, which must lie
+    within tolerance times full scale of the sweep's point at +full_scale_in,
+    so that a run at other inputs than the sweep's positive end gives no figure.
+    """
+    if tolerance <= 0:
+        raise MeasureError(f"tolerance must be positive, got {tolerance:g}")
+    full_scale = sweep_full_scale(sweep, sweep_out, full_scale_in)
+    if full_scale == 0:
+        raise MeasureError("zero full scale, no rejection can be stated")
+    t, out = _series(t, out, increasing=True)
+    level = period_average(t, out, t0, 1 / freq, periods)
+    positive = float(sweep_out[np.argmin(np.abs(np.asarray(sweep) - full_scale_in))])
+    if abs(level - positive) > tolerance * abs(full_scale):
+        raise MeasureError(f"level {level * 1e3:.4g} mV in the tone window is not the sweep's {positive * 1e3:.4g} mV "
+                           f"at +{full_scale_in:g}")
+    tone = tone_amplitude(t, out, t0, freq, periods)
+    if tone == 0:
+        raise MeasureError("zero tone, no rejection can be stated")
+    return float(20 * np.log10(abs(full_scale) / tone)), float(full_scale), tone, float(level)
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
@@ -545,6 +569,29 @@ def _iq_function(record, options):
     return figures
 
 
+def _iq_phase(record, options):
+    if options.inverted < options.t0 + options.period * options.periods:
+        raise MeasureError("the inverted window starts inside the first one")
+    t = record[options.x]
+    averages = {}
+    for channel, column in (("i", options.i), ("q", options.q)):
+        for start, sign in ((options.t0, "pos"), (options.inverted, "neg")):
+            averages[channel, sign] = period_average(t, record[column], start, options.period, options.periods)
+    phase_deg = iq_phase(averages["i", "pos"], averages["i", "neg"], averages["q", "pos"], averages["q", "neg"])
+    return {"i_mv": (averages["i", "pos"] - averages["i", "neg"]) / 2 * 1e3,
+            "q_mv": (averages["q", "pos"] - averages["q", "neg"]) / 2 * 1e3,
+            "phase_deg": phase_deg, "phase_error_deg": phase_deg - options.phase}
+
+
+def _crosstalk(record, options):
+    sweep = read_wrdata(options.fullscale)
+    rejection_db, full_scale, tone, level = tone_at_level(
+        record[options.x], record[options.y], options.t0, options.freq, options.periods, sweep[options.sweep],
+        sweep[options.y], options.fs, options.tolerance)
+    return {"crosstalk_db": rejection_db, "fullscale_mv": full_scale * 1e3, "tone_uv": tone * 1e6,
+            "level_mv": level * 1e3}
+
+
 def _iq_match(record, options):
     full_scales = {}
     for channel, column in (("i", options.i), ("q", options.q)):
@@ -671,6 +718,27 @@ def _parser():
     sub.add_argument("--period", type=float, required=True, help="period in s")
     sub.add_argument("--periods", type=int, required=True, help="whole periods in each window")
     sub.add_argument("--phase", type=float, default=60.0, help="y's lag behind x_I in degrees (default 60)")
+
+    sub = kind("iq_phase", _iq_phase, "phase_error_deg of two windows with y and y inverted", "time", y=None)
+    sub.add_argument("--i", default="outi", metavar="COL", help="in-phase output column (default outi)")
+    sub.add_argument("--q", default="outq", metavar="COL", help="quadrature output column (default outq)")
+    sub.add_argument("--t0", type=float, required=True, help="periodic window start in s")
+    sub.add_argument("--inverted", type=float, required=True, metavar="T",
+                     help="start in s of the periodic window with y inverted")
+    sub.add_argument("--period", type=float, required=True, help="period in s")
+    sub.add_argument("--periods", type=int, required=True, help="whole periods in each window")
+    sub.add_argument("--phase", type=float, default=60.0, help="y's lag behind x_I in degrees (default 60)")
+
+    sub = kind("crosstalk", _crosstalk, "crosstalk_db of a tone against a swept full scale, at its level", "time")
+    sub.add_argument("fullscale", metavar="SWEEP", help="DC sweep record holding both full-scale points")
+    sub.add_argument("--sweep", default="v-sweep", metavar="COL", help="sweep column of SWEEP (default v-sweep)")
+    sub.add_argument("--fs", type=float, default=0.15, help="full-scale input in V (default 0.15)")
+    sub.add_argument("--t0", type=float, required=True, help="tone window start in s")
+    sub.add_argument("--freq", type=float, required=True, help="tone frequency in Hz")
+    sub.add_argument("--periods", type=int, required=True, help="whole periods in the tone window")
+    sub.add_argument("--tolerance", type=float, default=0.01,
+                     help="largest distance of the window's level from the sweep's positive end, as a share of "
+                          "full scale (default 0.01)")
 
     sub = kind("iq_match", _iq_match, "match_pct of the two channels' swept full scales", "v-sweep", y=None)
     sub.add_argument("--i", default="outi", metavar="COL", help="in-phase output column (default outi)")
