@@ -201,6 +201,12 @@ def main(argv=None):
         parser.error("--samples takes 0, or 2 or more")
     start = time.monotonic()
     (ROOT / options.out).parent.mkdir(parents=True, exist_ok=True)
+    # the commit that runs, taken before any file can change under the run
+    try:
+        commit, changed = commit_state()
+    except RecordError as error:
+        print(f"crossings.py: {error}", file=sys.stderr)
+        return 1
 
     # Separate bench names keep their run folders apart, so each bench runs its
     # corners one after another while the benches run side by side.
@@ -226,11 +232,6 @@ def main(argv=None):
         lines += sample_table(rows) + ["", sample_summary(rows)]
 
     minutes = (time.monotonic() - start) / 60
-    try:
-        commit, changed = commit_state()
-    except RecordError as error:
-        print(f"crossings.py: {error}", file=sys.stderr)
-        return 1
     where = f"commit {commit}" + (" with uncommitted changes to " + ", ".join(changed) if changed else "")
     lines += ["", f"Run of `make crossings` on {where}, {minutes:.1f} minutes."]
     out = ROOT / options.out

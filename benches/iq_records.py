@@ -253,6 +253,12 @@ def main(argv=None):
 
     (ROOT / RUNS).mkdir(parents=True, exist_ok=True)
     start = time.monotonic()
+    # the commit that runs, taken before any file can change under the run
+    try:
+        commit, changed = commit_state()
+    except RecordError as error:
+        print(f"iq_records.py: {error}", file=sys.stderr)
+        return 1
     sections = []
     for name in options.items:
         try:
@@ -260,11 +266,6 @@ def main(argv=None):
         except (RecordError, MeasureError) as error:
             sections.append(Section(name, "", undecided=[str(error)]))
     minutes = (time.monotonic() - start) / 60
-    try:
-        commit, changed = commit_state()
-    except RecordError as error:
-        print(f"iq_records.py: {error}", file=sys.stderr)
-        return 1
     out = ROOT / options.out
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(render(sections, commit, changed, minutes))

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import crossings  # noqa: E402
 import trade  # noqa: E402
+from integration import RecordError, Run  # noqa: E402
 from trade import TradeError  # noqa: E402
 
 NETLIST = """* test
@@ -185,6 +186,124 @@ Not a sign-off.
         self.assertIn("function_typ", names)
         self.assertIn("powerdown", names)
         self.assertNotIn("linearity", names)
+
+
+# ------------------------------------------------------------------------------
+# Wake-up mismatch samples
+# ------------------------------------------------------------------------------
+
+NEWTON_LOG = """Note: No compatibility mode selected!
+Circuit: * wakeup
+time_us = 1.9
+"""
+
+TRANSIENT_OP_LOG = """Note: No compatibility mode selected!
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+"""
+
+GMIN_LOG = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+"""
+
+SINGULAR_LOG = """Note: Starting dynamic gmin stepping
+OSDI(debug) n.xdut.xr1: WARNING: V(i1,c) voltage is greater than specified by vmax
+Warning: singular matrix:  check node xdut.xana.xch.xota.nf1
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Error: Transient op failed, timestep too small
+"""
+
+
+class OperatingPointTest(unittest.TestCase):
+
+    def test_each_way(self):
+        self.assertEqual(crossings.operating_point(NEWTON_LOG), "Newton's method")
+        self.assertEqual(crossings.operating_point(GMIN_LOG), "true gmin stepping")
+        self.assertEqual(crossings.operating_point(TRANSIENT_OP_LOG), "transient op")
+        self.assertEqual(crossings.operating_point("Note: Starting source stepping\n"), "source stepping")
+
+    def test_none_found(self):
+        self.assertIsNone(crossings.operating_point(SINGULAR_LOG))
+        self.assertIsNone(crossings.operating_point(GMIN_LOG + "Warning: True gmin stepping failed\n"))
+        self.assertIsNone(crossings.operating_point(""))
+
+    def test_reason(self):
+        self.assertEqual(crossings.log_reason(SINGULAR_LOG),
+                         "Warning: singular matrix:  check node xdut.xana.xch.xota.nf1")
+        self.assertEqual(crossings.log_reason(GMIN_LOG + "Warning: True gmin stepping failed\n"),
+                         "Warning: True gmin stepping failed")
+        self.assertEqual(crossings.log_reason("nothing here\n"), "the run log gives no error line")
+
+
+class SampleRowsTest(unittest.TestCase):
+    CORNER = "ss_1v32_cold_wcs"
+
+    def run_of(self, drop=()):
+        values = {("wakeup", self.CORNER): 1.893, ("ready_settled", self.CORNER): 0.065}
+        for sample, (time_us, error) in enumerate([(1.908, 0.064), (1.912, 0.081), (1.899, 0.056)], start=1):
+            values[("wakeup_sample", f"{self.CORNER} sample {sample}")] = time_us
+            values[("ready_settled_sample", f"{self.CORNER} sample {sample}")] = error
+        for key in drop:
+            del values[key]
+        return Run(["signoff", "sim"], "wakeup_samples", "wakeup", "", values)
+
+    def logs(self, **special):
+        logs = {None: TRANSIENT_OP_LOG, 1: TRANSIENT_OP_LOG, 2: NEWTON_LOG, 3: TRANSIENT_OP_LOG}
+        logs.update({int(key[1:]): text for key, text in special.items()})
+        return logs
+
+    def test_rows_and_summary(self):
+        rows, failures = crossings.sample_rows(self.run_of(), self.CORNER, 3, self.logs())
+        self.assertEqual(failures, [])
+        self.assertEqual(rows[0], ("nominal", "transient op", 1.893, 0.065))
+        self.assertEqual(rows[2], ("2", "Newton's method", 1.912, 0.081))
+        summary = crossings.sample_summary(rows)
+        self.assertTrue(summary.startswith("Every one of the 3 samples converged."))
+        self.assertIn("transient op in 2 of 3 and Newton's method in 1 of 3", summary)
+        self.assertIn("1.899 to 1.912 us", summary)
+        self.assertIn("0.081 % (sample 2)", summary)
+        self.assertIn("| 2 | Newton's method | 1.912 us | 0.081 % |", crossings.sample_table(rows))
+
+    def test_worst_error_in_either_order(self):
+        rows = [("1", "transient op", 1.9, 0.090), ("2", "transient op", 1.9, 0.050)]
+        self.assertIn("0.090 % (sample 1)", crossings.sample_summary(rows))
+        rows = [("1", "transient op", 1.9, 0.050), ("2", "transient op", 1.9, 0.090)]
+        self.assertIn("0.090 % (sample 2)", crossings.sample_summary(rows))
+
+    def test_failed_sample_is_named(self):
+        drop = [("wakeup_sample", f"{self.CORNER} sample 3"), ("ready_settled_sample", f"{self.CORNER} sample 3")]
+        rows, failures = crossings.sample_rows(self.run_of(drop), self.CORNER, 3, self.logs(s3=SINGULAR_LOG))
+        self.assertEqual(failures, ["sample 3: Warning: singular matrix:  check node xdut.xana.xch.xota.nf1"])
+        self.assertEqual(rows[3], ("3", None, None, None))
+        self.assertIn("| 3 | not found | no value | no value |", crossings.sample_table(rows))
+        self.assertTrue(crossings.sample_summary(rows).startswith(
+            "2 of the 3 samples converged, and sample 3 did not."))
+
+    def test_figures_without_operating_point_fail(self):
+        rows, failures = crossings.sample_rows(self.run_of(), self.CORNER, 3, self.logs(s1=""))
+        self.assertEqual(len(failures), 1)
+        self.assertTrue(failures[0].startswith("sample 1:"))
+        self.assertIsNone(rows[1][2])
+
+    def test_missing_nominal_fails(self):
+        rows, failures = crossings.sample_rows(self.run_of([("wakeup", self.CORNER)]), self.CORNER, 3, self.logs())
+        self.assertTrue(failures[0].startswith("the nominal run:"))
+
+    def test_no_samples_fails(self):
+        with self.assertRaises(RecordError):
+            crossings.sample_summary([("nominal", "transient op", 1.9, 0.06)])
 
 
 if __name__ == "__main__":
