@@ -130,14 +130,17 @@ def item_phase():
                       "operating point at t = 0, y is inverted at its zero crossing at 28.33 us, and the averages "
                       "are taken from 5 us and from 32 us (benches/iq_phase_ready.sp). The spread is over "
                       f"{PHASE_SAMPLES} fixed-seed mismatch samples at {PHASE_CORNER}. Sigma is the sample standard "
-                      "deviation, and the worst sample is the one of largest magnitude. The same run also takes the "
+                      "deviation, and the worst sample is the one of largest magnitude. A second run takes the "
                       "sign-off deck of the sequenced macro, benches/iq_function.sp with its 10 MHz clock, on the "
                       "nominal netlist, and the held-ready deck stands for it only where the two agree within "
                       f"{CHECK_AGREE_DEG:g} degrees.")
     try:
-        runs = simulate(["iq_phase_ready", "iq_function"], [PHASE_CORNER], f"phase_{PHASE_CORNER}", PHASE_SAMPLES)
-        section.runs.append(runs["iq_phase_ready"].shown())
-        ready, sequenced = runs["iq_phase_ready"], runs["iq_function"]
+        # --samples reaches every bench of a call, so the sequenced deck, some
+        # 8 minutes a run, takes a call of its own with none
+        ready = simulate(["iq_phase_ready"], [PHASE_CORNER], f"phase_{PHASE_CORNER}", PHASE_SAMPLES)["iq_phase_ready"]
+        section.runs.append(ready.shown())
+        sequenced = simulate(["iq_function"], [PHASE_CORNER], f"phase_check_{PHASE_CORNER}", 0)["iq_function"]
+        section.runs.append(sequenced.shown())
         nominal = ready.value("phase_nominal", PHASE_CORNER)
         check = sequenced.value("iq_phase", PHASE_CORNER)
         rows = [["Nominal, analog top held ready", f"{nominal:+.3f} deg"],
@@ -231,7 +234,7 @@ def render(sections, commit, changed, minutes):
              "benches/iq_records.toml with `signoff sim`, two simulations at a time, and reads each figure from "
              "the run's spec/values.csv. Both records run on the I/Q analog top held ready by tie cells, with no "
              "sequencer or clock. The cores are the extracted layout in every run, and the other blocks are "
-             "schematics with estimated wire loads. Each section lists its `signoff sim` command.", "",
+             "schematics with estimated wire loads. Each section lists its `signoff sim` commands.", "",
              f"This record comes from the run on {where}, which took {minutes:.1f} minutes. "
              + ("Every item is decided." if not undecided else "Not decided: " + ", ".join(undecided) + "."), ""]
     for number, section in enumerate(sections, start=2):
@@ -241,7 +244,7 @@ def render(sections, commit, changed, minutes):
         for reason in section.undecided:
             lines += [f"Not decided: {reason}", ""]
         if section.runs:
-            lines += [f"Run on {commit}:", ""] + [f"    {command}" for command in section.runs] + [""]
+            lines += [f"Runs on {commit}:", ""] + [f"    {command}" for command in section.runs] + [""]
     return "\n".join(lines).rstrip("\n") + "\n"
 
 

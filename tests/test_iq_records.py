@@ -279,6 +279,20 @@ class PhaseItemTest(unittest.TestCase):
         self.assertIn("| Worst sample | +0.520 deg (sample 17) |", section.lines)
         self.assertIn("| Samples within +/-0.5 deg | 39 of 40 |", section.lines)
 
+    def test_sequenced_deck_runs_without_samples(self):
+        calls = []
+        inner = fake_runs(self.values(), None)
+
+        def simulate(benches, corners, label, samples):
+            calls.append((tuple(benches), samples))
+            return inner(benches, corners, label, samples)
+
+        with mock.patch.object(iq_records, "simulate", simulate):
+            iq_records.item_phase()
+        self.assertIn((("iq_phase_ready",), 40), calls)
+        self.assertIn((("iq_function",), 0), calls)
+        self.assertEqual(len(calls), 2)
+
     def test_check_disagreeing_is_not_decided(self):
         with mock.patch.object(iq_records, "simulate", fake_runs(self.values(check=-0.35), None)):
             section = iq_records.item_phase()
