@@ -3,7 +3,6 @@
 # ==============================================================================
 import math
 import sys
-import tempfile
 import unittest
 from pathlib import Path
 from unittest import mock
@@ -19,6 +18,7 @@ import iq_records  # noqa: E402
 import measure  # noqa: E402
 from integration import RecordError, Run  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from test_iq import Records  # noqa: E402
 from test_measure import run_cli  # noqa: E402
 
 FREQ = 5e4
@@ -35,21 +35,6 @@ def ready_record(t, lag_deg=60.0, gain_i=1.0, gain_q=1.0, offset_i=0.0, offset_q
     out_i = gain_i * k * x_i * y + offset_i + feed_y * y
     out_q = gain_q * k * x_q * y + offset_q + feed_y * y
     return np.column_stack([t, out_i, out_q])
-
-
-class Records(unittest.TestCase):
-
-    def setUp(self):
-        self.folder = tempfile.TemporaryDirectory()
-
-    def tearDown(self):
-        self.folder.cleanup()
-
-    def write(self, name, header, rows):
-        path = Path(self.folder.name) / name
-        path.write_text(" ".join(header) + " \n"
-                        + "".join(" ".join(f"{value:.12e}" for value in row) + " \n" for row in rows))
-        return path
 
 
 # ------------------------------------------------------------------------------
