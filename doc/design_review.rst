@@ -191,8 +191,8 @@ extracted.
      - PRECH and SHORT are low in power-down, every ENB pull-down of the
        bias and the OTA is 0.15u/0.5u, the PMOS mirrors sit behind headers,
        and NMOS series cuts on EN keep the summing-node loop's mirrors off
-       the pulled-up gate line. The current is attributed by device in
-       doc/notes/bias-powerdown-leakage.md.
+       the pulled-up gate line. The current is attributed by device in the
+       design note Power-down current traced to devices.
      - powerdown row
    * - F7
      - Noise was 118 uV at typ and 129 uV at slow, mostly from the PMOS
@@ -270,7 +270,7 @@ A further reading of the revised plan found the cases below.
      - medium
      - PD must stay high until VDD is within its range, as a condition of
        READY. A 100 us ramp at typ gave READY at 61.8 us with VDD at 0.74 V
-       (doc/notes/seq-ready-supply-ramp.md).
+       (design note: READY rises while the supply still ramps).
      - the recorded ramp run
    * - F15
      - The extracted core's devices are renumbered, so margins read from
@@ -302,22 +302,35 @@ on the working tree and from the CI run named in the README.
      - The model's offset and x feedthrough were typed-in zeros in one
        package for every instance, so two I/Q channels could not differ.
      - high
-     - @F16@
-     - @F16COVER@
+     - OFFSET and FEEDTHROUGH are parameters of each instance of the model,
+       with package defaults from the core's block run (its constant term
+       and a y = 0 x sweep, through Rf A / (1 + A)). OFFSET_SIGMA 5.9 mV and
+       FEEDTHROUGH_SIGMA 0.0043 from 40 samples at slow are written beside
+       them (make model-spreads, model/spreads.toml).
+     - the model bench prints offset_mv and feedthrough_mv_per_v at every
+       corner; a model test in Icarus moves one instance's output by its
+       offset and with x by its feedthrough
    * - F17
      - The model's single pole gave -3 dB 7 to 25% below the transistors, and
        could not show their overshoot.
      - medium
-     - @F17@
-     - @F17COVER@
+     - The response is a second order (FN_MHZ, ZETA) with the -3 dB
+       frequency and phase of a closed-loop run of the OTA round the core.
+       The model bench also runs the analog top at AC: the model's -3 dB is
+       within 0.39 to 0.70% of the transistors' in the CI run.
+     - model_bandwidth row, at most 10% at every corner
    * - F18
      - The sequencer bench read its expected edges from the sequencer's own
        parameters, and the model was valid as soon as SHORT and PRECH fell,
        so a release two counts early passed. The rail detector's trip and
        delay in the model were typed in.
      - high
-     - @F18@
-     - @F18COVER@
+     - The edges 2, 14 and 35 are typed into the bench. The model's outputs
+       are NaN after a release earlier than BIAS_SETTLE_NS, which a run of
+       conquad_bias gives, and its rail trip and clear delay come from runs
+       of conquad_iso (0.53 to 0.76 V, 124 to 242 ns).
+     - logic_bench row with the planted faults seq_early_release and
+       seq_short_counts (counts 1 and 6), both caught
    * - F19
      - The triode-gate fault reached only the core schematic that the model
        bench characterises, so the model row alone acted as an LVS check.
@@ -361,8 +374,9 @@ on the working tree and from the CI run named in the README.
      - medium
      - The boost runs from EN to READY, and each channel's conquad_bias_out
        adds six sink units at 7.5 uA, so the preset scales with the gate on
-       the line (doc/notes/bias-sink-boost-ready.md). VBN is within 0.9 mV
-       of final at READY at every corner, for one channel and for two.
+       the line (design note: Sink line short of its final value at READY). VBN is within 0.44 mV
+       of final at READY for one channel and 0.80 mV for two, at every
+       corner of the CI run.
      - vbn_at_ready and iq_vbn_at_ready rows, at most 5 mV; the wakeup
        benches print VBN at READY
    * - F24
@@ -371,9 +385,11 @@ on the working tree and from the CI run named in the README.
      - medium
      - The replica is cut at both ends after PRECH and its follower parted
        from VGP, so that nothing that moves at the release reaches the source
-       gate line (doc/notes/cmsrc-replica-cut-kick.md), and each channel's
-       IPS is cut after PRECH in conquad_bias_out. The single macro draws
-       183 uA at typ (218 uA before, with the OTA's output sinks of F28).
+       gate line (design note: Replica cut after PRECH kicked the source
+       gate line), and each channel's
+       IPS is cut after PRECH in conquad_bias_out. The single macro drew
+       201.5 uA at typ after this fix against 218.1 uA, and 183.4 uA with
+       the OTA's output sinks of F28.
      - active row; iq_active row; the wakeup rows judge the release
    * - F25
      - Two of six wake-up mismatch samples at ss, 1.32 V, -40 C with wcs
@@ -381,7 +397,10 @@ on the working tree and from the CI run named in the README.
        headed rail floated.
      - low
      - A 0.15u/0.5u ENB pull-down holds VDDO low in power-down.
-     - @F25COVER@
+     - the crossings record (make crossings, CONQUAD corner crossings
+       section 3): the wakeup bench at ss, 1.32 V, -40 C, wcs on the
+       nominal netlist and 10 fixed-seed samples, all converged, 1.86 to
+       1.92 us
 
 6. Review of plan revision 4
 ----------------------------
@@ -405,7 +424,8 @@ found the cases below.
      - I and Q are each half the difference of the averages with y and with
        y inverted, in one transient, so that offset and y feedthrough drop
        out. The phase's spread over 40 mismatch samples is a record.
-     - iq_phase row, within 0.5 degrees at every corner; @F26COVER@
+     - iq_phase row, within 0.5 degrees at every corner; the phase record (make iq-records, CONQUAD I/Q records section 2):
+       40 samples at slow, sigma 0.017 degrees, all within 0.5 degrees
    * - F27
      - The source block's two PMOS sources drawn as one interdigitated row
        would be about 693 um long, with the pair that sets most of the

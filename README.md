@@ -18,6 +18,12 @@ K·A·x·y at the two summing nodes. A fully differential two-stage Miller OTA
 with rppd feedback holds those nodes at virtual ground. A SystemVerilog
 sequencer on its own switched rail brings the macro out of power-down.
 
+A second macro, conquad_iq, holds two such channels on one y input with one
+bias block and one sequencer, so that the chip reads the in-phase and
+quadrature parts of the sensor response at once from two references 90°
+apart. The single-channel conquad is the specification's macro, and the I/Q
+macro is judged by rows of the project's own (datasheet section 13).
+
 ## 1. Block diagram
 
 The blocks and their connections are shown below.
@@ -147,7 +153,10 @@ tables are quoted in doc/, as listed below.
 | make trade | the core trade study, doc/trade-study.md |
 | make crossings | the shortest benches at the corner crossings, doc/crossings.md |
 | make model-records | long records on the real-number model, doc/model-records.md |
+| make model-spreads | the model's offset and feedthrough spreads, model/spreads.toml |
 | make model-params | the typical corner's model parameters, model/conquad_params.sv |
+| make integration | the integrator records, doc/integration.md |
+| make iq-records | the I/Q phase spread and crosstalk records, doc/iq-records.md |
 | make plots | the datasheet's plots from the benches' records, doc/*.png |
 | make layout-png | the layout plot, doc/conquad_core_layout.png |
 | make flow | the sequencer through the kit's OpenROAD flow, build/flow |
@@ -163,7 +172,7 @@ The repository is laid out as listed below.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one SPICE subcircuit a block, and the two tops |
+| spice/ | one SPICE subcircuit a block, the channel and control levels, and the tops of both macros |
 | rtl/ | the sequencer and its synthesis onto kit cells |
 | tb/ | the sequencer's self-checking bench around the model and its reset test |
 | model/ | the real-number model, its characterisation from block runs and its long records |

@@ -185,7 +185,7 @@ netlist and its GDS.
 The transfer curves at the three corners are shown below, with x at full
 scale and y swept over ±150 mV. The second plot gives each curve's distance
 from its best-fit line in percent of that corner's full scale. Both come from
-the linearity bench with the extracted core (make plots on commit b5f5e3e).
+the linearity bench with the extracted core (make plots on commit 5ae3bb7).
 
 ![Transfer curves at the three corners](transfer.png)
 
@@ -210,46 +210,49 @@ replica, about 13% of it.
 
 ## 8. Supply current
 
-The active supply current is 218 µA at typical in the CI run, and 216 µA to
-221 µA over the three corners in the xinput runs above. In power-down (PD
-high, CLK running) the macro draws 70 nA at 1.32 V, 85 °C and the fast process
-in the CI run, against the limit of 200 nA. The power-down figure is read from
-a transient with the sequencer as kit cells on its switched rail, because a
-co-simulated sequencer draws no supply current.
+The active supply current is 183.4 µA at typical in the CI run, against the
+limit of 400 µA. In power-down (PD high, CLK running) the macro draws 77.8 nA
+at 1.32 V, 85 °C and the fast process in the CI run, against the limit of
+200 nA. The power-down figure is read from a transient with the sequencer as
+kit cells on its switched rail, because a co-simulated sequencer draws no
+supply current. The source-line preset's replica and its 10 µA reference IPS
+draw only while PRECH is high, and each OTA output sink carries 32 µA. The
+I/Q macro's current is tabulated line by line in section 13.
 
 ## 9. Wake-up
 
 After PD falls, the rail-good detector releases the sequencer's clear within
-0.1 µs to 0.25 µs, and the sequencer counts CLK's falling edges. Two edges
+0.12 µs to 0.24 µs, and the sequencer counts CLK's falling edges. Two edges
 later EN rises: the bias and the OTA start with the outputs shorted and the
-summing nodes precharged. Twelve edges after that, SHORT and PRECH fall and
-the output settles, and 21 edges later READY rises. The table below gives the
-events of the wake-up bench (x and y at +150 mV DC, CI run of section 5) in µs
-after PD falls.
+summing nodes precharged, and the sink line VBN is boosted from EN to READY.
+Twelve edges after EN, SHORT and PRECH fall and the output settles, and 21
+edges later READY rises. The table below gives the events of the wake-up bench
+(x and y at +150 mV DC, CI run of section 5) in µs after PD falls.
 
 | Event | typ | slow | fast |
 |---|---|---|---|
-| SHORT and PRECH fall | 1.50 | 1.60 | 1.50 |
-| output within 1% of its final value | 1.75 | 1.97 | 1.86 |
+| SHORT and PRECH fall | 1.50 | 1.61 | 1.50 |
+| output within 1% of its final value | 1.89 | 2.02 | 2.16 |
 | READY rises | 3.60 | 3.70 | 3.60 |
 
-At READY the output lies within 0.21% of its final value at every corner. The
-wake-up at the fast process, 85 °C and 1.08 V takes 2.06 µs in the same run.
-The plot below shows the typical run of make plots on commit b5f5e3e.
+At READY the output lies within 0.12% of its final value and VBN within
+0.44 mV of its final value at every corner. The wake-up at the fast process,
+85 °C and 1.08 V takes 1.92 µs in the same run. The plot below shows the
+typical run of make plots on commit 5ae3bb7.
 
 ![Wake-up at typical](wakeup.png)
 
 On a 100 µs VDD ramp with PD low, READY rose with VDD at 0.74 V and the output
-98.8% off its final value (the ramp record of doc/crossings.md). PD must
-therefore be held high until VDD is in range.
+98.8% off its final value (the ramp record of CONQUAD corner crossings). PD
+must therefore be held high until VDD is in range.
 
 ## 10. Noise
 
 The integrated differential output noise from 100 Hz to 10 kHz, with x at full
-scale and y zero, is 100 µV rms at typical and 113 µV rms at slow in the CI
+scale and y zero, is 99.8 µV rms at typical and 113 µV rms at slow in the CI
 run. It is an estimate from .noise in the ready state, since ngspice has no
 periodic noise analysis. The output noise density at typical, from make plots
-on commit b5f5e3e, is shown below.
+on commit 5ae3bb7, is shown below.
 
 ![Output noise density at typical](noise.png)
 
@@ -440,21 +443,56 @@ y sweep at x full scale.
 <!-- results conquad full iq_ -->
 <!-- end results -->
 
-@IQPHASE@
+The phase error is a lag common to both channels, mostly inside the
+macro: the triode devices' gate-drain capacitance and the pole of each triode
+drain against its follower, with the 1 kΩ sources against the x and y pin
+capacitances. It is largest at fast, where it stays 0.1° inside the row. At
+50 kHz the main function's error on the in-phase output is about tan 60°
+times this lag.
 
 ### 13.3 Supply current
 
 The pair's supply current at typical, from an operating point of the analog
 top held ready with x and y at +150 mV (`signoff sim signoff/conquad.toml
-iq_current --corner typ` on commit @IQCURRENTCOMMIT@), is listed line by
+iq_current --corner typ` on commit 5ae3bb7), is listed line by
 line below. Each line is the drain current of the device that feeds it from
 VDD, and the cores draw through the PMOS sources.
 
-@IQCURRENT@
+| Line | In-phase channel | Quadrature channel | Shared | Note |
+|---|---|---|---|---|
+| core, through the PMOS sources | 55.39 µA | 55.39 µA | | |
+| summing-node loop mirrors | 6.40 µA | 6.40 µA | | |
+| source-line preset replica | 0.0001 µA | 0.0001 µA | | cut after PRECH |
+| OTA | 91.16 µA | 91.16 µA | | output stages 70.35, first stage 13.91, CMFB 6.90 µA each |
+| bias mirror behind its header | | | 35.80 µA | each channel's IOTA and ICM 12.21 µA, IPS cut after PRECH |
+| reference divider | | | 5.03 µA | |
+| sum of the lines | | | 346.74 µA | 346.79 µA from VDD |
+
+The sequenced pair draws 348.5 µA in the iq_active row, against 400 µA. Of
+the 416 µA that two channels of the earlier blocks would have drawn, the cut
+of the source-line preset's replica and IPS after PRECH saves about 34 µA and
+the OTA's output sinks at 32 µA in place of 40 µA a further 32 µA.
 
 ### 13.4 Records
 
-@IQRECORDS@
+Two records run outside CI with `make iq-records`, on the analog top held
+ready by tie cells with no clock, and CONQUAD I/Q records (doc/iq-records.md,
+`make iq-records` on commit f0ddae7) quote them. The held-ready deck gives
+-0.253° of phase error at slow on the nominal netlist, and the sequenced
+macro's iq_function bench -0.254°. Over 40 fixed-seed mismatch samples at
+slow the phase error's mean is -0.256° and its sigma 0.017°, the worst sample
+reads -0.296°, and all 40 lie within ±0.5°. The phase error is therefore a
+lag shared by the two channels, not a mismatch effect.
+
+The quadrature reference reaches the in-phase output far below its full
+scale, since the nominal circuit cancels it to first order. With x_Q a
+full-scale 100 kHz sine and x_I and y at +150 mV, the 100 kHz tone at the
+in-phase output is given below against the in-phase full scale.
+
+| Corner | Nominal | Worst of 10 samples | Median of 10 samples |
+|---|---|---|---|
+| typ | 141.5 dB | 126.9 dB | 133.6 dB |
+| slow | 143.1 dB | 126.0 dB | 133.7 dB |
 
 ### 13.5 Area
 
