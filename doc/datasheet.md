@@ -275,10 +275,10 @@ devices sets the feedthrough that bears on silicon.
 
 The figures below state how far an integrator may move the macro's inputs,
 load and supply from the conditions of section 4, and what the outputs do in
-power-down. They come from `make integration` on commit 8301e5d, which runs
+power-down. They come from `make integration` on commit 0e988e2, which runs
 the benches with `signoff sim` under a configuration of its own and writes the
 CONQUAD integrator records. Those records list every `signoff sim` command of
-each table below, and the whole run took 7.0 minutes with two simulations at
+each table below, and the whole run took 8.5 minutes with two simulations at
 a time. The core is its extracted layout in every run.
 
 ### 12.1 Input common-mode range
@@ -286,19 +286,19 @@ a time. The core is its extracted layout in every run.
 The table below gives the range of each input's common mode over which the
 linearity error stays at most 1% and every saturation margin at least 30 mV,
 with the other input at its nominal common mode and VDD at 1.08 V (integrator
-records, section 2, `make integration` on commit 8301e5d). The common mode
+records, section 2, `make integration` on commit 0e988e2). The common mode
 was stepped by 25 mV, with x at full scale and y swept over ±150 mV.
 
 | Input | Corner | Range | Full scale over the range | Next step below | Next step above |
 |---|---|---|---|---|---|
 | x | slow, 1.08 V | 0.800 V to 1.000 V | 402 mV to 531 mV | triode devices' margin 8.6 mV at 0.775 V | none, the positive pin reaches 1.075 V |
-| x | fast, 1.08 V | 0.800 V to 1.000 V | 173 mV to 211 mV | triode devices' margin 20.0 mV at 0.775 V | none, the positive pin reaches 1.075 V |
-| y | slow, 1.08 V | 0.580 V to 0.730 V | 430 mV to 535 mV | sinks' margin 26.2 mV at 0.555 V | triode devices' margin 12.1 mV at 0.755 V |
-| y | fast, 1.08 V | 0.505 V to 0.705 V | 164 mV to 207 mV | sinks' margin 16.9 mV at 0.480 V | followers' margin 15.4 mV at 0.730 V |
+| x | fast, 1.08 V | 0.800 V to 1.000 V | 173 mV to 211 mV | triode devices' margin 20.1 mV at 0.775 V | none, the positive pin reaches 1.075 V |
+| y | slow, 1.08 V | 0.580 V to 0.730 V | 430 mV to 535 mV | sinks' margin 26.2 mV at 0.555 V | triode devices' margin 12.2 mV at 0.755 V |
+| y | fast, 1.08 V | 0.505 V to 0.705 V | 164 mV to 207 mV | sinks' margin 16.8 mV at 0.480 V | followers' margin 17.6 mV at 0.730 V |
 
 At both corners x may sit from 0.800 V to 1.000 V and y from 0.580 V to
 0.705 V. The nominal y common mode of 0.68 V lies one step below the upper
-edge at the fast corner, where the followers keep 38.0 mV of margin at
+edge at the fast corner, where the followers keep 40.2 mV of margin at
 0.705 V. The full scale moves with either common mode, as the fifth column
 shows.
 
@@ -307,16 +307,16 @@ shows.
 The table below gives, at each corner, the largest load on each output that
 keeps the output common-mode loop's phase margin at 45° or more, with the
 margins of the other two loops at that load (integrator records, section 3,
-`make integration` on commit 8301e5d). A grid of loads from 0.5 pF to 30 pF
+`make integration` on commit 0e988e2). A grid of loads from 0.5 pF to 30 pF
 and five bisections of the stability bench found each limit.
 
 | Corner | Margins at 2 pF, CM out and differential | Largest load | CM out margin | Differential margin | Summing-node CM margin |
 |---|---|---|---|---|---|
-| typ | 64.4° and 87.4° | 8.25 pF | 45.1° | 62.8° | 74.0° |
-| slow | 71.9° and 98.1° | 13.03 pF | 45.0° | 59.9° | 79.0° |
-| fast | 56.7° and 78.6° | 5.06 pF | 45.0° | 64.9° | 74.2° |
+| typ | 62.9° and 84.7° | 7.25 pF | 45.1° | 61.9° | 70.3° |
+| slow | 70.7° and 95.2° | 11.56 pF | 45.1° | 59.1° | 68.8° |
+| fast | 55.0° and 76.0° | 4.38 pF | 45.0° | 64.2° | 70.9° |
 
-The fast corner sets the limit, so each output may carry at most 5 pF to
+The fast corner sets the limit, so each output may carry at most 4.3 pF to
 ground, its wiring and the next stage's input included. The summing-node loop
 does not see the load.
 
@@ -325,31 +325,31 @@ does not see the load.
 Each figure below is the differential gain from y, with x at full scale,
 over the differential output per volt of ripple on VDD, on both y pins or on
 both x pins, at typical with y at zero (integrator records, section 4,
-`make integration` on commit 8301e5d).
+`make integration` on commit 0e988e2).
 
 | Ripple on | 1 kHz, nominal | 1 kHz, worst of 10 samples | 100 kHz, nominal | 100 kHz, worst of 10 samples |
 |---|---|---|---|---|
-| VDD (PSRR) | 131.7 dB | 60.3 dB | 91.8 dB | 60.2 dB |
-| y common mode (CMRR) | 115.2 dB | 37.6 dB | 73.5 dB | 35.9 dB |
-| x common mode (CMRR) | 129.4 dB | 45.1 dB | 79.2 dB | 43.3 dB |
+| VDD (PSRR) | 133.4 dB | 62.4 dB | 92.6 dB | 63.9 dB |
+| y common mode (CMRR) | 106.9 dB | 37.3 dB | 66.5 dB | 37.4 dB |
+| x common mode (CMRR) | 119.1 dB | 44.4 dB | 79.3 dB | 44.3 dB |
 
 The nominal netlist is symmetric, so its figures read only what the extracted
 core's wiring leaves. The 10 fixed-seed mismatch samples give the figures to
-design with. With the gain of 2.02 V/V from y at typical, 37.6 dB means
+design with. With the gain of 2.02 V/V from y at typical, 37.3 dB means
 27 mV of differential output per volt of common-mode ripple on y.
 
 ### 12.4 Full scale against temperature
 
 The table below gives the best-fit full scale of the linearity bench, the
 output at x = y = +150 mV, at the typical process and 1.2 V over temperature
-(integrator records, section 5, `make integration` on commit 8301e5d).
+(integrator records, section 5, `make integration` on commit 0e988e2).
 
 | Temperature | Full scale | Against 27 °C | Linearity |
 |---|---|---|---|
-| -40 °C | 472.7 mV | +55.4% | 0.074% |
+| -40 °C | 472.8 mV | +55.4% | 0.074% |
 | 0 °C | 361.4 mV | +18.8% | 0.091% |
 | 27 °C | 304.2 mV | 0 | 0.092% |
-| 55 °C | 256.5 mV | -15.7% | 0.090% |
+| 55 °C | 256.4 mV | -15.7% | 0.090% |
 | 85 °C | 215.6 mV | -29.1% | 0.086% |
 
 The full scale at 85 °C is 46% of that at -40 °C. The macro has no gain trim,
@@ -360,40 +360,41 @@ takes ratios of outputs measured at one temperature.
 
 The table below gives the untrimmed output offset at x = y = 0 of the nominal
 netlist and of 40 fixed-seed mismatch samples at each corner (integrator
-records, section 6, `make integration` on commit 8301e5d). Sigma is the
+records, section 6, `make integration` on commit 0e988e2). Sigma is the
 sample standard deviation, and the worst sample is the one of largest
 magnitude.
 
 | Corner | Nominal | Mean of 40 | Sigma | Worst |
 |---|---|---|---|---|
-| typ | -0.12 nV | -0.26 mV | 4.66 mV | +12.43 mV |
-| slow | -0.011 nV | -0.39 mV | 6.00 mV | +15.59 mV |
-| fast | +0.008 nV | -0.18 mV | 3.83 mV | +10.50 mV |
+| typ | -0.77 nV | -0.14 mV | 4.55 mV | +11.61 mV |
+| slow | -0.70 nV | -0.25 mV | 5.88 mV | +14.72 mV |
+| fast | +0.007 nV | -0.09 mV | 3.73 mV | +9.70 mV |
 
 Against each corner's full scale in section 4, sigma is 1.5% at typical,
-1.2% at slow and 1.9% at fast. The slow corner's sigma here is on the
+1.2% at slow and 1.8% at fast. The slow corner's sigma here is on the
 extracted core, while section 11 gives 5.2 mV on the schematic core.
 
 ### 12.6 Output state in power-down
 
 The table below gives the levels in power-down at the fast corner, with PD
 high, the 2 pF loads, CLK stopped after 50 cycles and x and y at +150 mV
-(integrator records, section 7, `make integration` on commit 8301e5d). A
+(integrator records, section 7, `make integration` on commit 0e988e2). A
 100 nA test current stepped into each output in turn gives its resistance to
 its resting level.
 
 | Node | Level | Resistance to the level |
 |---|---|---|
-| OUTP | 2.18 mV | 71.1 kΩ |
-| OUTN | 2.19 mV | 72.5 kΩ |
+| OUTP | 2.22 mV | 77.6 kΩ |
+| OUTN | 2.22 mV | 78.8 kΩ |
 | SP, SN (summing nodes) | 5.29 mV | |
-| VDDO (the OTA's headed rail) | 5.95 mV | |
+| VDDO (the OTA's headed rail) | 0.09 mV | |
 
-In power-down the OTA's header is off and its rail VDDO sits at 6 mV, so no
+In power-down the OTA's header is off and a pull-down holds its rail VDDO
+at 0.09 mV, so no
 device drives OUTP or OUTN. Each output's DC paths lead through the OTA's
 off output devices, through its feedback resistor to its summing node and
 through the sense resistors to the other output. Both outputs rest about
-2 mV above VSS with about 71 kΩ to that level. A
+2 mV above VSS with about 78 kΩ to that level. A
 following stage therefore sees both outputs near VSS in power-down, not at
 0.5·VDD. Only the fast corner was run.
 

@@ -8,7 +8,7 @@
 
 `make integration` (benches/integration.py) writes this record. It runs the benches of benches/integration.toml with `signoff sim`, two simulations at a time, and reads each figure from the run's spec/values.csv. The core is the extracted layout in every run, and the other blocks are schematics with estimated wire loads. Each section lists its `signoff sim` commands.
 
-This record comes from the run on commit 8301e5d, which took 7.0 minutes. Every item is decided.
+This record comes from the run on commit 0e988e2, which took 8.5 minutes. Every item is decided.
 
 ## 2. Input common-mode range
 
@@ -19,121 +19,121 @@ The table below gives the range of each input at each corner, the full scale ove
 | Input | Corner | From | To | Full scale | Lower edge | Upper edge |
 |---|---|---|---|---|---|---|
 | x | slow, 1.08 V | 0.800 V | 1.000 V | 402 to 531 mV | triode devices 31.6 mV; triode devices 8.6 mV at 0.775 V | end of sweep, positive pin at 1.075 V |
-| x | fast, 1.08 V | 0.800 V | 1.000 V | 173 to 211 mV | triode devices 42.9 mV; triode devices 20.0 mV at 0.775 V | end of sweep, positive pin at 1.075 V |
-| y | slow, 1.08 V | 0.580 V | 0.730 V | 430 to 535 mV | sinks 43.1 mV; sinks 26.2 mV at 0.555 V | triode devices 33.9 mV; triode devices 12.1 mV at 0.755 V |
-| y | fast, 1.08 V | 0.505 V | 0.705 V | 164 to 207 mV | sinks 33.8 mV; sinks 16.9 mV at 0.480 V | followers 38.0 mV; followers 15.4 mV at 0.730 V |
+| x | fast, 1.08 V | 0.800 V | 1.000 V | 173 to 211 mV | triode devices 42.9 mV; triode devices 20.1 mV at 0.775 V | end of sweep, positive pin at 1.075 V |
+| y | slow, 1.08 V | 0.580 V | 0.730 V | 430 to 535 mV | sinks 43.1 mV; sinks 26.2 mV at 0.555 V | triode devices 33.9 mV; triode devices 12.2 mV at 0.755 V |
+| y | fast, 1.08 V | 0.505 V | 0.705 V | 164 to 207 mV | sinks 33.7 mV; sinks 16.8 mV at 0.480 V | followers 40.2 mV; followers 17.6 mV at 0.730 V |
 
 The steps of x at slow are listed below.
 
 | x common mode (V) | Linearity (%) | Full scale (mV) | Least margin (mV) | Least margin in | In range |
 |---|---|---|---|---|---|
-| 0.500 | 18.714 | 27.1 | -245.2 | triode devices | no |
-| 0.525 | 15.787 | 51.9 | -223.3 | triode devices | no |
-| 0.550 | 9.589 | 94.8 | -200.9 | triode devices | no |
-| 0.575 | 4.306 | 156.8 | -178.1 | triode devices | no |
-| 0.600 | 1.042 | 233.9 | -155.1 | triode devices | no |
+| 0.500 | 18.715 | 27.1 | -245.2 | triode devices | no |
+| 0.525 | 15.784 | 51.9 | -223.3 | triode devices | no |
+| 0.550 | 9.586 | 94.9 | -200.8 | triode devices | no |
+| 0.575 | 4.304 | 156.9 | -178.1 | triode devices | no |
+| 0.600 | 1.039 | 233.9 | -155.0 | triode devices | no |
 | 0.625 | 0.709 | 318.1 | -131.8 | triode devices | no |
-| 0.650 | 1.708 | 399.1 | -108.5 | triode devices | no |
-| 0.675 | 2.244 | 467.0 | -85.0 | triode devices | no |
-| 0.700 | 2.227 | 514.9 | -61.5 | triode devices | no |
-| 0.725 | 1.700 | 540.9 | -38.1 | triode devices | no |
-| 0.750 | 0.970 | 548.3 | -14.7 | triode devices | no |
-| 0.775 | 0.384 | 542.9 | 8.6 | triode devices | no |
-| 0.800 | 0.079 | 530.9 | 31.6 | triode devices | yes |
-| 0.825 | 0.024 | 515.9 | 54.2 | triode devices | yes |
-| 0.850 | 0.034 | 499.9 | 76.6 | triode devices | yes |
+| 0.650 | 1.708 | 399.2 | -108.4 | triode devices | no |
+| 0.675 | 2.244 | 467.1 | -85.0 | triode devices | no |
+| 0.700 | 2.227 | 515.0 | -61.5 | triode devices | no |
+| 0.725 | 1.699 | 541.0 | -38.0 | triode devices | no |
+| 0.750 | 0.969 | 548.3 | -14.7 | triode devices | no |
+| 0.775 | 0.383 | 543.0 | 8.6 | triode devices | no |
+| 0.800 | 0.078 | 530.9 | 31.6 | triode devices | yes |
+| 0.825 | 0.024 | 515.9 | 54.3 | triode devices | yes |
+| 0.850 | 0.034 | 500.0 | 76.6 | triode devices | yes |
 | 0.875 | 0.018 | 483.6 | 98.7 | triode devices | yes |
-| 0.900 | 0.002 | 467.1 | 104.4 | OTA input pair | yes |
-| 0.925 | 0.009 | 450.7 | 105.2 | OTA input pair | yes |
-| 0.950 | 0.014 | 434.3 | 105.9 | OTA input pair | yes |
+| 0.900 | 0.002 | 467.2 | 110.3 | sinks | yes |
+| 0.925 | 0.008 | 450.7 | 108.7 | sinks | yes |
+| 0.950 | 0.013 | 434.3 | 107.1 | sinks | yes |
 | 0.975 | 0.015 | 418.1 | 105.7 | sinks | yes |
-| 1.000 | 0.014 | 402.1 | 104.3 | sinks | yes |
+| 1.000 | 0.013 | 402.2 | 104.3 | sinks | yes |
 
 The steps of x at fast are listed below.
 
 | x common mode (V) | Linearity (%) | Full scale (mV) | Least margin (mV) | Least margin in | In range |
 |---|---|---|---|---|---|
-| 0.500 | 11.004 | 23.3 | -231.5 | triode devices | no |
-| 0.525 | 7.480 | 39.1 | -209.5 | triode devices | no |
+| 0.500 | 11.002 | 23.3 | -231.5 | triode devices | no |
+| 0.525 | 7.479 | 39.1 | -209.4 | triode devices | no |
 | 0.550 | 3.972 | 61.5 | -187.1 | triode devices | no |
 | 0.575 | 1.347 | 89.3 | -164.5 | triode devices | no |
-| 0.600 | 0.343 | 120.1 | -141.7 | triode devices | no |
-| 0.625 | 1.337 | 150.6 | -118.7 | triode devices | no |
-| 0.650 | 1.849 | 177.3 | -95.7 | triode devices | no |
-| 0.675 | 1.928 | 197.7 | -72.5 | triode devices | no |
-| 0.700 | 1.624 | 210.7 | -49.3 | triode devices | no |
-| 0.725 | 1.100 | 216.9 | -26.1 | triode devices | no |
-| 0.750 | 0.566 | 217.7 | -3.0 | triode devices | no |
-| 0.775 | 0.180 | 215.3 | 20.0 | triode devices | no |
+| 0.600 | 0.342 | 120.1 | -141.7 | triode devices | no |
+| 0.625 | 1.336 | 150.5 | -118.7 | triode devices | no |
+| 0.650 | 1.848 | 177.3 | -95.7 | triode devices | no |
+| 0.675 | 1.927 | 197.7 | -72.5 | triode devices | no |
+| 0.700 | 1.623 | 210.7 | -49.3 | triode devices | no |
+| 0.725 | 1.099 | 216.8 | -26.1 | triode devices | no |
+| 0.750 | 0.565 | 217.7 | -3.0 | triode devices | no |
+| 0.775 | 0.179 | 215.2 | 20.1 | triode devices | no |
 | 0.800 | 0.027 | 211.2 | 42.9 | triode devices | yes |
-| 0.825 | 0.097 | 206.5 | 59.7 | followers | yes |
-| 0.850 | 0.103 | 201.6 | 60.7 | followers | yes |
-| 0.875 | 0.083 | 196.7 | 61.5 | followers | yes |
-| 0.900 | 0.059 | 191.8 | 62.3 | followers | yes |
-| 0.925 | 0.038 | 187.1 | 63.0 | followers | yes |
-| 0.950 | 0.022 | 182.4 | 63.6 | followers | yes |
-| 0.975 | 0.010 | 177.7 | 64.1 | followers | yes |
-| 1.000 | 0.003 | 173.1 | 64.6 | followers | yes |
+| 0.825 | 0.097 | 206.4 | 61.8 | followers | yes |
+| 0.850 | 0.103 | 201.5 | 62.8 | followers | yes |
+| 0.875 | 0.083 | 196.6 | 63.7 | followers | yes |
+| 0.900 | 0.059 | 191.8 | 64.5 | followers | yes |
+| 0.925 | 0.038 | 187.0 | 65.3 | followers | yes |
+| 0.950 | 0.022 | 182.3 | 65.9 | followers | yes |
+| 0.975 | 0.011 | 177.6 | 66.5 | followers | yes |
+| 1.000 | 0.003 | 173.1 | 67.0 | followers | yes |
 
 The steps of y at slow are listed below.
 
 | y common mode (V) | Linearity (%) | Full scale (mV) | Least margin (mV) | Least margin in | In range |
 |---|---|---|---|---|---|
-| 0.430 | 0.379 | 314.3 | -50.2 | sinks | no |
-| 0.455 | 0.127 | 335.0 | -36.3 | sinks | no |
+| 0.430 | 0.380 | 314.3 | -50.2 | sinks | no |
+| 0.455 | 0.128 | 335.0 | -36.4 | sinks | no |
 | 0.480 | 0.023 | 354.7 | -21.6 | sinks | no |
 | 0.505 | 0.018 | 374.0 | -6.2 | sinks | no |
-| 0.530 | 0.068 | 393.2 | 9.8 | sinks | no |
-| 0.555 | 0.076 | 412.0 | 26.2 | sinks | no |
-| 0.580 | 0.071 | 430.4 | 43.1 | sinks | yes |
-| 0.605 | 0.059 | 448.2 | 60.4 | sinks | yes |
+| 0.530 | 0.067 | 393.2 | 9.7 | sinks | no |
+| 0.555 | 0.076 | 412.1 | 26.2 | sinks | no |
+| 0.580 | 0.070 | 430.4 | 43.1 | sinks | yes |
+| 0.605 | 0.059 | 448.2 | 60.3 | sinks | yes |
 | 0.630 | 0.038 | 465.6 | 77.9 | sinks | yes |
 | 0.655 | 0.005 | 482.8 | 95.8 | sinks | yes |
-| 0.680 | 0.034 | 499.9 | 76.6 | triode devices | yes |
-| 0.705 | 0.045 | 517.4 | 55.4 | triode devices | yes |
-| 0.730 | 0.044 | 534.9 | 33.9 | triode devices | yes |
-| 0.755 | 0.327 | 551.3 | 12.1 | triode devices | no |
-| 0.780 | 0.836 | 563.6 | -9.8 | triode devices | no |
-| 0.805 | 1.451 | 567.2 | -31.8 | triode devices | no |
-| 0.830 | 1.946 | 557.0 | -54.0 | triode devices | no |
+| 0.680 | 0.034 | 500.0 | 76.6 | triode devices | yes |
+| 0.705 | 0.046 | 517.4 | 55.4 | triode devices | yes |
+| 0.730 | 0.043 | 534.9 | 33.9 | triode devices | yes |
+| 0.755 | 0.326 | 551.3 | 12.2 | triode devices | no |
+| 0.780 | 0.835 | 563.6 | -9.8 | triode devices | no |
+| 0.805 | 1.450 | 567.2 | -31.8 | triode devices | no |
+| 0.830 | 1.945 | 557.1 | -54.0 | triode devices | no |
 | 0.855 | 2.123 | 529.5 | -76.2 | triode devices | no |
-| 0.880 | 1.911 | 483.9 | -98.3 | triode devices | no |
-| 0.905 | 1.329 | 423.1 | -120.3 | triode devices | no |
-| 0.930 | 0.398 | 352.9 | -141.6 | triode devices | no |
+| 0.880 | 1.910 | 483.9 | -98.3 | triode devices | no |
+| 0.905 | 1.328 | 423.2 | -120.3 | triode devices | no |
+| 0.930 | 0.396 | 352.9 | -141.6 | triode devices | no |
 | 0.955 | 0.935 | 280.1 | -161.2 | triode devices | no |
-| 0.980 | 2.774 | 211.4 | -178.4 | triode devices | no |
-| 1.005 | 5.086 | 152.0 | -193.1 | triode devices | no |
+| 0.980 | 2.771 | 211.4 | -178.5 | triode devices | no |
+| 1.005 | 5.077 | 152.1 | -193.3 | triode devices | no |
 
 The steps of y at fast are listed below.
 
 | y common mode (V) | Linearity (%) | Full scale (mV) | Least margin (mV) | Least margin in | In range |
 |---|---|---|---|---|---|
-| 0.430 | 0.051 | 148.0 | -15.9 | sinks | no |
+| 0.430 | 0.051 | 147.9 | -15.9 | sinks | no |
 | 0.455 | 0.014 | 153.4 | 0.3 | sinks | no |
-| 0.480 | 0.026 | 159.0 | 16.9 | sinks | no |
-| 0.505 | 0.039 | 164.5 | 33.8 | sinks | yes |
-| 0.530 | 0.038 | 169.9 | 51.0 | sinks | yes |
-| 0.555 | 0.031 | 175.2 | 68.5 | sinks | yes |
-| 0.580 | 0.017 | 180.4 | 70.6 | OTA input pair | yes |
-| 0.605 | 0.004 | 185.5 | 71.1 | OTA input pair | yes |
-| 0.630 | 0.034 | 190.7 | 71.7 | OTA input pair | yes |
-| 0.655 | 0.071 | 196.0 | 72.2 | OTA input pair | yes |
-| 0.680 | 0.103 | 201.6 | 60.7 | followers | yes |
-| 0.705 | 0.101 | 207.5 | 38.0 | followers | yes |
-| 0.730 | 0.023 | 213.6 | 15.4 | followers | no |
-| 0.755 | 0.263 | 219.5 | -7.2 | followers | no |
-| 0.780 | 0.799 | 223.9 | -29.5 | followers | no |
-| 0.805 | 1.501 | 224.8 | -51.3 | followers | no |
-| 0.830 | 2.032 | 220.1 | -72.6 | followers | no |
-| 0.855 | 2.067 | 208.3 | -93.1 | followers | no |
-| 0.880 | 1.524 | 189.8 | -113.1 | followers | no |
-| 0.905 | 0.605 | 166.5 | -132.4 | followers | no |
-| 0.930 | 0.397 | 141.1 | -151.3 | followers | no |
-| 0.955 | 1.343 | 116.3 | -169.7 | followers | no |
-| 0.980 | 2.160 | 94.0 | -187.9 | followers | no |
-| 1.005 | 2.775 | 74.9 | -206.0 | followers | no |
+| 0.480 | 0.026 | 159.0 | 16.8 | sinks | no |
+| 0.505 | 0.039 | 164.5 | 33.7 | sinks | yes |
+| 0.530 | 0.038 | 169.9 | 50.9 | sinks | yes |
+| 0.555 | 0.031 | 175.1 | 68.4 | sinks | yes |
+| 0.580 | 0.018 | 180.3 | 86.2 | sinks | yes |
+| 0.605 | 0.003 | 185.5 | 94.9 | OTA input pair | yes |
+| 0.630 | 0.034 | 190.7 | 93.9 | PMOS sources | yes |
+| 0.655 | 0.071 | 196.0 | 85.4 | followers | yes |
+| 0.680 | 0.103 | 201.5 | 62.8 | followers | yes |
+| 0.705 | 0.101 | 207.4 | 40.2 | followers | yes |
+| 0.730 | 0.024 | 213.5 | 17.6 | followers | no |
+| 0.755 | 0.250 | 219.4 | -4.9 | followers | no |
+| 0.780 | 0.771 | 223.9 | -27.2 | followers | no |
+| 0.805 | 1.470 | 225.1 | -49.1 | followers | no |
+| 0.830 | 2.023 | 220.6 | -70.4 | followers | no |
+| 0.855 | 2.092 | 209.1 | -91.0 | followers | no |
+| 0.880 | 1.575 | 190.8 | -111.0 | followers | no |
+| 0.905 | 0.662 | 167.5 | -130.3 | followers | no |
+| 0.930 | 0.364 | 142.0 | -149.2 | followers | no |
+| 0.955 | 1.329 | 117.1 | -167.7 | followers | no |
+| 0.980 | 2.161 | 94.5 | -185.9 | followers | no |
+| 1.005 | 2.795 | 75.2 | -203.9 | followers | no |
 
-Runs on 8301e5d:
+Runs on 0e988e2:
 
     signoff sim benches/integration.toml inrange --corner slow -j 2 --out build/integration/range_x_slow --at vdd=1.08 --at xcm=0.500,0.525,0.550,0.575,0.600,0.625,0.650,0.675,0.700,0.725,0.750,0.775,0.800,0.825,0.850,0.875,0.900,0.925,0.950,0.975,1.000
     signoff sim benches/integration.toml inrange --corner fast -j 2 --out build/integration/range_x_fast --at vdd=1.08 --at xcm=0.500,0.525,0.550,0.575,0.600,0.625,0.650,0.675,0.700,0.725,0.750,0.775,0.800,0.825,0.850,0.875,0.900,0.925,0.950,0.975,1.000
@@ -148,30 +148,30 @@ The table below gives, at each corner, the largest load tried that keeps the out
 
 | Corner | CM out / diff at 2 pF (deg) | Largest load | CM out (deg) | Diff (deg) | CM in (deg) | Next load tried |
 |---|---|---|---|---|---|---|
-| typ | 64.4 / 87.4 | 8.25 pF | 45.13 | 62.8 | 74.0 | 44.99 at 8.31 pF |
-| slow | 71.9 / 98.1 | 13.03 pF | 45.01 | 59.9 | 79.0 | 44.87 at 13.12 pF |
-| fast | 56.7 / 78.6 | 5.06 pF | 45.01 | 64.9 | 74.2 | 44.91 at 5.09 pF |
+| typ | 62.9 / 84.7 | 7.25 pF | 45.11 | 61.9 | 70.3 | 44.95 at 7.31 pF |
+| slow | 70.7 / 95.2 | 11.56 pF | 45.06 | 59.1 | 68.8 | 44.96 at 11.62 pF |
+| fast | 55.0 / 76.0 | 4.38 pF | 45.00 | 64.2 | 70.9 | 44.89 at 4.41 pF |
 
-Runs on 8301e5d:
+Runs on 0e988e2:
 
     signoff sim benches/integration.toml stability --corner typ -j 2 --out build/integration/load_typ_grid --at cload=0.5e-12,1e-12,2e-12,3e-12,4e-12,5e-12,6e-12,8e-12,10e-12,12e-12,15e-12,20e-12,30e-12
-    signoff sim benches/integration.toml stability --corner typ -j 2 --out build/integration/load_typ_bisection1 --at cload=9e-12
-    signoff sim benches/integration.toml stability --corner typ -j 2 --out build/integration/load_typ_bisection2 --at cload=8.5e-12
-    signoff sim benches/integration.toml stability --corner typ -j 2 --out build/integration/load_typ_bisection3 --at cload=8.25e-12
-    signoff sim benches/integration.toml stability --corner typ -j 2 --out build/integration/load_typ_bisection4 --at cload=8.375e-12
-    signoff sim benches/integration.toml stability --corner typ -j 2 --out build/integration/load_typ_bisection5 --at cload=8.3125e-12
+    signoff sim benches/integration.toml stability --corner typ -j 2 --out build/integration/load_typ_bisection1 --at cload=7e-12
+    signoff sim benches/integration.toml stability --corner typ -j 2 --out build/integration/load_typ_bisection2 --at cload=7.5e-12
+    signoff sim benches/integration.toml stability --corner typ -j 2 --out build/integration/load_typ_bisection3 --at cload=7.25e-12
+    signoff sim benches/integration.toml stability --corner typ -j 2 --out build/integration/load_typ_bisection4 --at cload=7.375e-12
+    signoff sim benches/integration.toml stability --corner typ -j 2 --out build/integration/load_typ_bisection5 --at cload=7.3125e-12
     signoff sim benches/integration.toml stability --corner slow -j 2 --out build/integration/load_slow_grid --at cload=0.5e-12,1e-12,2e-12,3e-12,4e-12,5e-12,6e-12,8e-12,10e-12,12e-12,15e-12,20e-12,30e-12
-    signoff sim benches/integration.toml stability --corner slow -j 2 --out build/integration/load_slow_bisection1 --at cload=13.5e-12
-    signoff sim benches/integration.toml stability --corner slow -j 2 --out build/integration/load_slow_bisection2 --at cload=12.75e-12
-    signoff sim benches/integration.toml stability --corner slow -j 2 --out build/integration/load_slow_bisection3 --at cload=13.125e-12
-    signoff sim benches/integration.toml stability --corner slow -j 2 --out build/integration/load_slow_bisection4 --at cload=12.9375e-12
-    signoff sim benches/integration.toml stability --corner slow -j 2 --out build/integration/load_slow_bisection5 --at cload=13.0312e-12
+    signoff sim benches/integration.toml stability --corner slow -j 2 --out build/integration/load_slow_bisection1 --at cload=11e-12
+    signoff sim benches/integration.toml stability --corner slow -j 2 --out build/integration/load_slow_bisection2 --at cload=11.5e-12
+    signoff sim benches/integration.toml stability --corner slow -j 2 --out build/integration/load_slow_bisection3 --at cload=11.75e-12
+    signoff sim benches/integration.toml stability --corner slow -j 2 --out build/integration/load_slow_bisection4 --at cload=11.625e-12
+    signoff sim benches/integration.toml stability --corner slow -j 2 --out build/integration/load_slow_bisection5 --at cload=11.5625e-12
     signoff sim benches/integration.toml stability --corner fast -j 2 --out build/integration/load_fast_grid --at cload=0.5e-12,1e-12,2e-12,3e-12,4e-12,5e-12,6e-12,8e-12,10e-12,12e-12,15e-12,20e-12,30e-12
-    signoff sim benches/integration.toml stability --corner fast -j 2 --out build/integration/load_fast_bisection1 --at cload=5.5e-12
-    signoff sim benches/integration.toml stability --corner fast -j 2 --out build/integration/load_fast_bisection2 --at cload=5.25e-12
-    signoff sim benches/integration.toml stability --corner fast -j 2 --out build/integration/load_fast_bisection3 --at cload=5.125e-12
-    signoff sim benches/integration.toml stability --corner fast -j 2 --out build/integration/load_fast_bisection4 --at cload=5.0625e-12
-    signoff sim benches/integration.toml stability --corner fast -j 2 --out build/integration/load_fast_bisection5 --at cload=5.0938e-12
+    signoff sim benches/integration.toml stability --corner fast -j 2 --out build/integration/load_fast_bisection1 --at cload=4.5e-12
+    signoff sim benches/integration.toml stability --corner fast -j 2 --out build/integration/load_fast_bisection2 --at cload=4.25e-12
+    signoff sim benches/integration.toml stability --corner fast -j 2 --out build/integration/load_fast_bisection3 --at cload=4.375e-12
+    signoff sim benches/integration.toml stability --corner fast -j 2 --out build/integration/load_fast_bisection4 --at cload=4.4375e-12
+    signoff sim benches/integration.toml stability --corner fast -j 2 --out build/integration/load_fast_bisection5 --at cload=4.4062e-12
 
 ## 4. Supply and common-mode rejection
 
@@ -181,11 +181,11 @@ The rejection of each ripple is given below.
 
 | Ripple on | 1 kHz, nominal (dB) | 1 kHz, worst of 10 (dB) | 100 kHz, nominal (dB) | 100 kHz, worst of 10 (dB) |
 |---|---|---|---|---|
-| VDD | 131.7 | 60.3 (sample 8) | 91.8 | 60.2 (sample 8) |
-| y common mode | 115.2 | 37.6 (sample 8) | 73.5 | 35.9 (sample 8) |
-| x common mode | 129.4 | 45.1 (sample 6) | 79.2 | 43.3 (sample 8) |
+| VDD | 133.4 | 62.4 (sample 2) | 92.6 | 63.9 (sample 2) |
+| y common mode | 106.9 | 37.3 (sample 8) | 66.5 | 37.4 (sample 8) |
+| x common mode | 119.1 | 44.4 (sample 6) | 79.3 | 44.3 (sample 2) |
 
-Runs on 8301e5d:
+Runs on 0e988e2:
 
     signoff sim benches/integration.toml rejection --corner typ -j 2 --out build/integration/rejection_typ --samples 10
 
@@ -197,13 +197,13 @@ The full scale and linearity at each temperature are listed below.
 
 | Temperature (C) | Full scale (mV) | Against 27 C (%) | Linearity (%) |
 |---|---|---|---|
-| -40 | 472.7 | +55.4 | 0.074 |
+| -40 | 472.8 | +55.4 | 0.074 |
 | 0 | 361.4 | +18.8 | 0.091 |
 | 27 | 304.2 | +0.0 | 0.092 |
-| 55 | 256.5 | -15.7 | 0.090 |
+| 55 | 256.4 | -15.7 | 0.090 |
 | 85 | 215.6 | -29.1 | 0.086 |
 
-Runs on 8301e5d:
+Runs on 0e988e2:
 
     signoff sim benches/integration.toml inrange --corner typ -j 2 --out build/integration/temperature_typ --at temp=-40,0,27,55,85
 
@@ -215,11 +215,11 @@ The offsets at each corner are listed below.
 
 | Corner | Nominal (uV) | Mean of 40 (mV) | Sigma (mV) | Worst (mV) |
 |---|---|---|---|---|
-| typ | -0.00012 | -0.26 | 4.66 | +12.43 (sample 29) |
-| slow | -1.1e-05 | -0.39 | 6.00 | +15.59 (sample 29) |
-| fast | 8.2e-06 | -0.18 | 3.83 | +10.50 (sample 29) |
+| typ | -0.00077 | -0.14 | 4.55 | +11.61 (sample 29) |
+| slow | -0.0007 | -0.25 | 5.88 | +14.72 (sample 29) |
+| fast | 7.1e-06 | -0.09 | 3.73 | +9.70 (sample 29) |
 
-Runs on 8301e5d:
+Runs on 0e988e2:
 
     signoff sim benches/integration.toml offset --corner typ -j 2 --out build/integration/offset_typ --samples 40
     signoff sim benches/integration.toml offset --corner slow -j 2 --out build/integration/offset_slow --samples 40
@@ -233,12 +233,12 @@ The resting levels and the outputs' resistances are listed below.
 
 | Node | Level (mV) | Resistance (kohm) |
 |---|---|---|
-| OUTP | 2.18 | 71.1 |
-| OUTN | 2.19 | 72.5 |
+| OUTP | 2.22 | 77.6 |
+| OUTN | 2.22 | 78.8 |
 | SP, summing node | 5.29 |  |
 | SN, summing node | 5.29 |  |
-| VDDO, the OTA's headed rail | 5.95 |  |
+| VDDO, the OTA's headed rail | 0.09 |  |
 
-Runs on 8301e5d:
+Runs on 0e988e2:
 
     signoff sim benches/integration.toml pdoutput --corner fast -j 2 --out build/integration/powerdown_fast
