@@ -425,7 +425,7 @@ The I/Q macro's pins are listed below. Each analog input is driven through
 | OUTIP, OUTIN | output | in-phase product, as conquad's output |
 | OUTQP, OUTQN | output | quadrature product, as conquad's output |
 | IBIAS | input | one 10 µA reference for both channels |
-| PD, CLK, READY | as conquad | one sequencer, READY once both outputs are within 1% |
+| PD, CLK, READY | as conquad | one sequencer, whose READY finds both outputs within 1% |
 
 Each y pin drives eight followers, twice the gate of conquad's.
 
@@ -444,12 +444,10 @@ y sweep at x full scale.
 <!-- results conquad full iq_ -->
 <!-- end results -->
 
-The phase error is a lag common to both channels, mostly inside the
-macro: the triode devices' gate-drain capacitance and the pole of each triode
-drain against its follower, with the 1 kΩ sources against the x and y pin
-capacitances. It is largest at fast, where it stays 0.1° inside the row. At
-50 kHz the main function's error on the in-phase output is about tan 60°
-times this lag.
+The phase error is a lag common to both channels, since its spread over
+40 mismatch samples is under 0.02° (section 13.4). It is largest at fast,
+where it stays 0.1° inside the row. At 50 kHz the main function's error on
+the in-phase output is about tan 60° times this lag in radians.
 
 ### 13.3 Supply current
 
