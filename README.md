@@ -74,7 +74,7 @@ doc/datasheet.md is the macro's datasheet: pins, operating conditions, every
 row at every corner with its source, inputs, supply current, wake-up, noise,
 offsets, the real-number model, the sequencer, layout and area, with its
 plots. The table below gives each row's worst figure from the CI run
-(`.ci/run` on a clean clone of commit 81532ee with an empty HOME, 14
+(`.ci/run` on a clean clone of commit e563664 with an empty HOME, 22
 minutes), written by doc/results.py from the run's report. In every macro row
 the core is its extracted layout and the other blocks are schematics with
 estimated wire loads. Offsets are untrimmed. Open items are on
@@ -83,36 +83,47 @@ signoff/pending.
 <!-- results conquad worst -->
 | Row | Limit | Worst | Unit | At | Status |
 |---|---|---|---|---|---|
-| Linearity: x at full scale, y swept over +/-150 mV, worst deviation from the best-fit line as a share of full scale | at most 1 | 0.1131 | % | fast | met |
-| Reference feedthrough: x a full-scale 100 kHz sine, y zero, the 100 kHz output below full scale | at least 40 | 112.4 | dB | fast | met |
+| Linearity: x at full scale, y swept over +/-150 mV, worst deviation from the best-fit line as a share of full scale | at most 1 | 0.1128 | % | fast | met |
+| Reference feedthrough: x a full-scale 100 kHz sine, y zero, the 100 kHz output below full scale | at least 40 | 124.7 | dB | fast | met |
 | Integrated differential output noise, 100 Hz to 10 kHz, x at full scale, y zero (.noise estimate) | at most 200 | 113 | uV | slow | met |
-| Wake-up: PD falling to the output within 1% of its final value, x and y at full-scale DC | at most 5 | 1.972 | us | slow | met |
-| Power-down supply current | at most 200 | 70.44 | nA | fast | met |
+| Wake-up: PD falling to the output within 1% of its final value, x and y at full-scale DC | at most 5 | 2.161 | us | fast | met |
+| Power-down supply current | at most 200 | 77.84 | nA | fast | met |
 | Share of 40 fixed-seed mismatch samples with untrimmed output offset at most 20 mV at x = y = 0 and linearity at most 1.5% | at least 0.95 | 1 |  | slow, mean of 40 samples | met |
-| Active supply current | at most 400 | 218.1 | uA | typ | met |
-| Model DC conversion gain against the transistors, x at full scale, y at +/-75 mV | at most 3 | 0.06203 | % | slow | met |
-| Main function at typical: two 150 mV 50 kHz sines 60 degrees apart, averaged DC output against half the DC product times cos 60 | at most 5 | 1.459 | % | typ | met |
-| Main function at every corner: two 150 mV 50 kHz sines 60 degrees apart, averaged DC output against half the DC product times cos 60 | at most 5 | 1.661 | % | fast | met |
-| Phase margin of the differential loop through the rppd feedback | at least 60 | 78.59 | deg | fast | met |
-| Phase margin of the OTA output common-mode feedback loop | at least 45 | 56.72 | deg | fast | met |
-| Phase margin of the summing-node common-mode loop that sets the PMOS source current | at least 45 | 74 | deg | typ | met |
+| Active supply current | at most 400 | 183.4 | uA | typ | met |
+| Model DC conversion gain against the transistors, x at full scale, y at +/-75 mV | at most 3 | 0.06318 | % | slow | met |
+| Main function at typical: two 150 mV 50 kHz sines 60 degrees apart, averaged DC output against half the DC product times cos 60 | at most 5 | 1.331 | % | typ | met |
+| Main function at every corner: two 150 mV 50 kHz sines 60 degrees apart, averaged DC output against half the DC product times cos 60 | at most 5 | 1.544 | % | fast | met |
+| Phase margin of the differential loop through the rppd feedback | at least 60 | 75.96 | deg | fast | met |
+| Phase margin of the OTA output common-mode feedback loop | at least 45 | 55.03 | deg | fast | met |
+| Phase margin of the summing-node common-mode loop that sets the PMOS source current | at least 45 | 68.76 | deg | slow | met |
 | Sequencer self-checking bench around the model: failed checks | at most 0 | 0 |  | typ | met |
 | Reset test: outputs unknown after reset | at most 0 | 0 |  | typ | met |
 | Sequencer routed by the kit's stock OpenROAD flow: DRC and routing violations | at most 0 | 0 |  | typ | met |
 | Worst setup slack at the slow and fast corners with 5% derate | at least 0 | 49.07 | ns | typ | met |
 | Worst hold slack at the slow and fast corners with 5% derate | at least 0 | 0.124 | ns | typ | met |
-| Linearity at typical, stretch | at most 0.5 | 0.09248 | % | typ | stretch, met |
-| Bandwidth from y to the output, stretch | at least 1 | 1.655 | MHz | slow | stretch, met |
+| Linearity at typical, stretch | at most 0.5 | 0.09245 | % | typ | stretch, met |
+| Bandwidth from y to the output, stretch | at least 1 | 1.66 | MHz | slow | stretch, met |
 | Signed differential output at x = y = +150 mV, best-fit line | at least 270, at most 330 | 304.2 | mV | typ | met |
 | Rail-up from every sequencer flop set: clock cycles from the clear's release to READY | at least 32 | 34.07 | cycles | typ | met |
 | VDD ramp with PD low from every sequencer flop set: clock cycles from the clear's release to READY | at least 32 | 34.71 | cycles | typ | met |
 | Least saturation margin of the core, source, VS-loop pair and OTA pair devices over the y sweep | at least 30 | 76.61 | mV | slow | met |
-| Least saturation margin at the fast corner with the supply at 1.08 V | at least 30 | 60.68 | mV | fast vdd=1.08 | met |
-| Linearity at the fast corner with the supply at 1.08 V | at most 1 | 0.1027 | % | fast vdd=1.08 | met |
+| Least saturation margin at the fast corner with the supply at 1.08 V | at least 30 | 62.83 | mV | fast vdd=1.08 | met |
+| Linearity at the fast corner with the supply at 1.08 V | at most 1 | 0.1028 | % | fast vdd=1.08 | met |
 | Reference feedthrough of each of 40 mismatch samples, static bias, against its own full scale | at least 40 | 51.58 | dB | slow sample 9 | met |
-| Worst of IOTA, ICM and a core sink's current against nominal | at most 10 | 5.643 | % | fast | met |
-| Wake-up at the fast corner with the supply at 1.08 V | at most 5 | 2.062 | us | fast vdd=1.08 | met |
-| Output's distance from its final value at READY's rise, in percent of final | at most 1 | 0.2072 | % | fast | met |
+| Worst of IOTA, ICM and a core sink's current against nominal | at most 10 | 5.752 | % | fast | met |
+| Wake-up at the fast corner with the supply at 1.08 V | at most 5 | 1.918 | us | fast vdd=1.08 | met |
+| Sink gate line VBN's distance from its final value at READY's rise | at most 5 | 0.4382 | mV | fast | met |
+| Output's distance from its final value at READY's rise, in percent of final | at most 1 | 0.1224 | % | fast | met |
+| Model -3 dB frequency from y to the output against the transistors', x at full scale | at most 10 | 0.7022 | % | fast | met |
+| I/Q main function: each output's average against its share of its own channel's DC product, the worse channel | at most 5 | 1.034 | % | fast | met |
+| I/Q phase: atan2(Q, I) less 60 degrees, offset-free | at least -0.5, at most 0.5 | -0.405 | deg | fast | met |
+| I/Q gain match: the two channels' slopes from a y sweep at x full scale, each of 40 mismatch samples | at most 1 | 0.8228 | % | slow sample 33 | met |
+| I/Q wake-up: PD falling to both outputs within 1% of final, x and y at full-scale DC | at most 5 | 2.647 | us | fast | met |
+| I/Q wake-up at the fast corner with the supply at 1.08 V | at most 5 | 1.917 | us | fast vdd=1.08 | met |
+| I/Q: the farther output's distance from its final value at READY's rise, in percent of final | at most 1 | 0.03567 | % | slow | met |
+| I/Q: sink gate line VBN, which drives both cores, against its final value at READY's rise | at most 5 | 0.7932 | mV | typ | met |
+| I/Q power-down supply current of the pair | at most 200 | 119.3 | nA | fast | met |
+| I/Q active supply current of the pair | at most 400 | 348.5 | uA | typ | met |
 <!-- end results -->
 
 The drawn core's own configuration, signoff/conquad_core.toml, adds DRC, LVS
@@ -123,6 +134,7 @@ and the rows below on the extracted core and its GDS.
 |---|---|---|---|---|---|
 | Core alone, extracted: I(SP) - I(SN) with x at full scale and y swept over +/-150 mV, summing nodes held at 0.6 VDD; worst deviation from the best-fit line as a share of full scale | at most 1 | 0.1095 | % | fast | met |
 | Core alone, extracted: linearity of I(SP) - I(SN) as in the locked row, summing nodes held at the built level of 2/3 VDD | at most 1 | 0.1127 | % | fast | met |
+| Core alone, extracted: y a full-scale 100 kHz sine, x zero, summing nodes held at 2/3 VDD; 100 kHz tone of I(SP) - I(SN) below the full-scale difference current | at least 70 | 81.39 | dB | fast | met |
 | Own measure, drawn core: N+ area outside NWell farther than 20 um from every substrate tie (LU.b) | at most 0 | 0 | um2 | typ | met |
 | Own measure, drawn core: wide-metal spacing markers on Metal1 to Metal5 and TopMetal2 | at most 0 | 0 |  | typ | met |
 <!-- end results -->

@@ -136,36 +136,47 @@ other blocks as schematics with estimated wire loads, and signoff labels them
 <!-- results conquad full -->
 | Row | Limit | typ | slow | fast | Other runs | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Linearity: x at full scale, y swept over +/-150 mV, worst deviation from the best-fit line as a share of full scale | at most 1 | 0.09248 | 0.03363 | 0.1131 |  | % | transistors, core extracted | met |
-| Reference feedthrough: x a full-scale 100 kHz sine, y zero, the 100 kHz output below full scale | at least 40 | 115.3 | 119.2 | 112.4 |  | dB | transistors, core extracted | met |
-| Integrated differential output noise, 100 Hz to 10 kHz, x at full scale, y zero (.noise estimate) | at most 200 | 99.82 | 113 | 89.13 |  | uV | transistors, core extracted | met |
-| Wake-up: PD falling to the output within 1% of its final value, x and y at full-scale DC | at most 5 | 1.75 | 1.972 | 1.865 |  | us | transistors, core extracted | met |
-| Power-down supply current | at most 200 |  |  | 69.74 |  | nA | transistors, core extracted | met |
+| Linearity: x at full scale, y swept over +/-150 mV, worst deviation from the best-fit line as a share of full scale | at most 1 | 0.09245 | 0.03379 | 0.1128 |  | % | transistors, core extracted | met |
+| Reference feedthrough: x a full-scale 100 kHz sine, y zero, the 100 kHz output below full scale | at least 40 | 128.7 | 134.1 | 124.7 |  | dB | transistors, core extracted | met |
+| Integrated differential output noise, 100 Hz to 10 kHz, x at full scale, y zero (.noise estimate) | at most 200 | 99.83 | 113 | 89.15 |  | uV | transistors, core extracted | met |
+| Wake-up: PD falling to the output within 1% of its final value, x and y at full-scale DC | at most 5 | 1.89 | 2.016 | 2.161 |  | us | transistors, core extracted | met |
+| Power-down supply current | at most 200 |  |  | 77.14 |  | nA | transistors, core extracted | met |
 | Share of 40 fixed-seed mismatch samples with untrimmed output offset at most 20 mV at x = y = 0 and linearity at most 1.5% | at least 0.95 |  |  |  | 1 (slow, mean of 40 samples) |  | transistors, core extracted | met |
-| Active supply current | at most 400 | 218.1 |  |  |  | uA | transistors, core extracted | met |
-| Model DC conversion gain against the transistors, x at full scale, y at +/-75 mV | at most 3 | 0.01054 | 0.06203 | 0.01186 |  | % | model in Icarus against the analog top, core extracted | met |
-| Main function at typical: two 150 mV 50 kHz sines 60 degrees apart, averaged DC output against half the DC product times cos 60 | at most 5 | 1.459 |  |  |  | % | transistors, core extracted | met |
-| Main function at every corner: two 150 mV 50 kHz sines 60 degrees apart, averaged DC output against half the DC product times cos 60 | at most 5 | 1.459 | 1.31 | 1.661 |  | % | transistors, core extracted | met |
-| Phase margin of the differential loop through the rppd feedback | at least 60 | 87.37 | 98.11 | 78.59 |  | deg | transistors, core extracted | met |
-| Phase margin of the OTA output common-mode feedback loop | at least 45 | 64.38 | 71.86 | 56.72 |  | deg | transistors, core extracted | met |
-| Phase margin of the summing-node common-mode loop that sets the PMOS source current | at least 45 | 74 | 78.98 | 74.2 |  | deg | transistors, core extracted | met |
+| Active supply current | at most 400 | 183.4 |  |  |  | uA | transistors, core extracted | met |
+| Model DC conversion gain against the transistors, x at full scale, y at +/-75 mV | at most 3 | 0.01619 | 0.06318 | 0.044 |  | % | model in Icarus against the analog top, core extracted | met |
+| Main function at typical: two 150 mV 50 kHz sines 60 degrees apart, averaged DC output against half the DC product times cos 60 | at most 5 | 1.331 |  |  |  | % | transistors, core extracted | met |
+| Main function at every corner: two 150 mV 50 kHz sines 60 degrees apart, averaged DC output against half the DC product times cos 60 | at most 5 | 1.331 | 1.166 | 1.544 |  | % | transistors, core extracted | met |
+| Phase margin of the differential loop through the rppd feedback | at least 60 | 84.7 | 95.15 | 75.96 |  | deg | transistors, core extracted | met |
+| Phase margin of the OTA output common-mode feedback loop | at least 45 | 62.95 | 70.71 | 55.03 |  | deg | transistors, core extracted | met |
+| Phase margin of the summing-node common-mode loop that sets the PMOS source current | at least 45 | 70.28 | 68.76 | 70.91 |  | deg | transistors, core extracted | met |
 | Sequencer self-checking bench around the model: failed checks | at most 0 | 0 |  |  |  |  | RTL sequencer around the model, Icarus | met |
 | Reset test: outputs unknown after reset | at most 0 | 0 |  |  |  |  | RTL and kit-cell netlist, Icarus | met |
 | Sequencer routed by the kit's stock OpenROAD flow: DRC and routing violations | at most 0 | 0 |  |  |  |  | routed sequencer, OpenROAD and KLayout | met |
 | Worst setup slack at the slow and fast corners with 5% derate | at least 0 | 49.07 |  |  |  | ns | routed sequencer, OpenROAD | met |
 | Worst hold slack at the slow and fast corners with 5% derate | at least 0 | 0.124 |  |  |  | ns | routed sequencer, OpenROAD | met |
-| Linearity at typical, stretch | at most 0.5 | 0.09248 |  |  |  | % | transistors, core extracted | stretch, met |
-| Bandwidth from y to the output, stretch | at least 1 | 2.05 | 1.655 | 2.781 |  | MHz | transistors, core extracted | stretch, met |
+| Linearity at typical, stretch | at most 0.5 | 0.09245 |  |  |  | % | transistors, core extracted | stretch, met |
+| Bandwidth from y to the output, stretch | at least 1 | 2.075 | 1.66 | 2.869 |  | MHz | transistors, core extracted | stretch, met |
 | Signed differential output at x = y = +150 mV, best-fit line | at least 270, at most 330 | 304.2 |  |  |  | mV | transistors, core extracted | met |
 | Rail-up from every sequencer flop set: clock cycles from the clear's release to READY | at least 32 | 34.07 | 34.34 | 34.49 |  | cycles | transistors, core extracted | met |
-| VDD ramp with PD low from every sequencer flop set: clock cycles from the clear's release to READY | at least 32 | 34.71 | 34.91 | 34.86 |  | cycles | transistors, core extracted | met |
-| Least saturation margin of the core, source, VS-loop pair and OTA pair devices over the y sweep | at least 30 | 81.35 | 76.61 | 85.13 |  | mV | transistors, core extracted | met |
-| Least saturation margin at the fast corner with the supply at 1.08 V | at least 30 |  |  |  | 60.68 (fast vdd=1.08) | mV | transistors, core extracted | met |
-| Linearity at the fast corner with the supply at 1.08 V | at most 1 |  |  |  | 0.1027 (fast vdd=1.08) | % | transistors, core extracted | met |
+| VDD ramp with PD low from every sequencer flop set: clock cycles from the clear's release to READY | at least 32 | 34.71 | 34.91 | 34.87 |  | cycles | transistors, core extracted | met |
+| Least saturation margin of the core, source, VS-loop pair and OTA pair devices over the y sweep | at least 30 | 81.36 | 76.61 | 85.13 |  | mV | transistors, core extracted | met |
+| Least saturation margin at the fast corner with the supply at 1.08 V | at least 30 |  |  |  | 62.83 (fast vdd=1.08) | mV | transistors, core extracted | met |
+| Linearity at the fast corner with the supply at 1.08 V | at most 1 |  |  |  | 0.1028 (fast vdd=1.08) | % | transistors, core extracted | met |
 | Reference feedthrough of each of 40 mismatch samples, static bias, against its own full scale | at least 40 |  |  |  | worst of 40: 51.58 (slow sample 9) | dB | transistors, core extracted | met |
-| Worst of IOTA, ICM and a core sink's current against nominal | at most 10 | 2.871 | 2.295 | 5.643 |  | % | transistors, core extracted | met |
-| Wake-up at the fast corner with the supply at 1.08 V | at most 5 |  |  |  | 2.062 (fast vdd=1.08) | us | transistors, core extracted | met |
-| Output's distance from its final value at READY's rise, in percent of final | at most 1 | 0.1836 | 0.1075 | 0.2072 |  | % | transistors, core extracted | met |
+| Worst of IOTA, ICM and a core sink's current against nominal | at most 10 | 3.052 | 2.039 | 5.752 |  | % | transistors, core extracted | met |
+| Wake-up at the fast corner with the supply at 1.08 V | at most 5 |  |  |  | 1.918 (fast vdd=1.08) | us | transistors, core extracted | met |
+| Sink gate line VBN's distance from its final value at READY's rise | at most 5 | 0.3453 | 0.0052 | 0.4382 |  | mV | transistors, core extracted | met |
+| Output's distance from its final value at READY's rise, in percent of final | at most 1 | 0.09988 | 0.06831 | 0.1224 |  | % | transistors, core extracted | met |
+| Model -3 dB frequency from y to the output against the transistors', x at full scale | at most 10 | 0.502 | 0.3875 | 0.7022 |  | % | transistors, core extracted | met |
+| I/Q main function: each output's average against its share of its own channel's DC product, the worse channel | at most 5 | 0.9051 | 0.7454 | 1.034 |  | % | transistors, core extracted | met |
+| I/Q phase: atan2(Q, I) less 60 degrees, offset-free | at least -0.5, at most 0.5 | -0.328 | -0.2535 | -0.405 |  | deg | transistors, core extracted | met |
+| I/Q gain match: the two channels' slopes from a y sweep at x full scale, each of 40 mismatch samples | at most 1 |  |  |  | worst of 40: 0.8228 (slow sample 33) | % | transistors, core extracted | met |
+| I/Q wake-up: PD falling to both outputs within 1% of final, x and y at full-scale DC | at most 5 | 2.149 | 2.144 | 2.647 |  | us | transistors, core extracted | met |
+| I/Q wake-up at the fast corner with the supply at 1.08 V | at most 5 |  |  |  | 1.917 (fast vdd=1.08) | us | transistors, core extracted | met |
+| I/Q: the farther output's distance from its final value at READY's rise, in percent of final | at most 1 | 0.001085 | 0.03567 | 0.007927 |  | % | transistors, core extracted | met |
+| I/Q: sink gate line VBN, which drives both cores, against its final value at READY's rise | at most 5 | 0.7932 | 0.3378 | 0.6315 |  | mV | transistors, core extracted | met |
+| I/Q power-down supply current of the pair | at most 200 |  |  | 118.6 |  | nA | transistors, core extracted | met |
+| I/Q active supply current of the pair | at most 400 | 348.5 |  |  |  | uA | transistors, core extracted | met |
 <!-- end results -->
 
 The drawn core's own configuration gives the rows below, on its extracted
@@ -176,6 +187,7 @@ netlist and its GDS.
 |---|---|---|---|---|---|
 | Core alone, extracted: I(SP) - I(SN) with x at full scale and y swept over +/-150 mV, summing nodes held at 0.6 VDD; worst deviation from the best-fit line as a share of full scale | at most 1 | 0.1095 | % | fast | met |
 | Core alone, extracted: linearity of I(SP) - I(SN) as in the locked row, summing nodes held at the built level of 2/3 VDD | at most 1 | 0.1127 | % | fast | met |
+| Core alone, extracted: y a full-scale 100 kHz sine, x zero, summing nodes held at 2/3 VDD; 100 kHz tone of I(SP) - I(SN) below the full-scale difference current | at least 70 | 81.39 | dB | fast | met |
 | Own measure, drawn core: N+ area outside NWell farther than 20 um from every substrate tie (LU.b) | at most 0 | 0 | um2 | typ | met |
 | Own measure, drawn core: wide-metal spacing markers on Metal1 to Metal5 and TopMetal2 | at most 0 | 0 |  | typ | met |
 <!-- end results -->
@@ -442,6 +454,17 @@ feedthrough drop out. The gain match compares the two channels' slopes from a
 y sweep at x full scale.
 
 <!-- results conquad full iq_ -->
+| Row | Limit | typ | slow | fast | Other runs | Unit | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| I/Q main function: each output's average against its share of its own channel's DC product, the worse channel | at most 5 | 0.9051 | 0.7454 | 1.034 |  | % | transistors, core extracted | met |
+| I/Q phase: atan2(Q, I) less 60 degrees, offset-free | at least -0.5, at most 0.5 | -0.328 | -0.2535 | -0.405 |  | deg | transistors, core extracted | met |
+| I/Q gain match: the two channels' slopes from a y sweep at x full scale, each of 40 mismatch samples | at most 1 |  |  |  | worst of 40: 0.8228 (slow sample 33) | % | transistors, core extracted | met |
+| I/Q wake-up: PD falling to both outputs within 1% of final, x and y at full-scale DC | at most 5 | 2.149 | 2.144 | 2.647 |  | us | transistors, core extracted | met |
+| I/Q wake-up at the fast corner with the supply at 1.08 V | at most 5 |  |  |  | 1.917 (fast vdd=1.08) | us | transistors, core extracted | met |
+| I/Q: the farther output's distance from its final value at READY's rise, in percent of final | at most 1 | 0.001085 | 0.03567 | 0.007927 |  | % | transistors, core extracted | met |
+| I/Q: sink gate line VBN, which drives both cores, against its final value at READY's rise | at most 5 | 0.7932 | 0.3378 | 0.6315 |  | mV | transistors, core extracted | met |
+| I/Q power-down supply current of the pair | at most 200 |  |  | 118.6 |  | nA | transistors, core extracted | met |
+| I/Q active supply current of the pair | at most 400 | 348.5 |  |  |  | uA | transistors, core extracted | met |
 <!-- end results -->
 
 The phase error is a lag common to both channels, since its spread over
@@ -561,12 +584,22 @@ run.
 | cubic term C3 | 0.1095 | 0.04272 | 0.1346 | 1/V^2 |
 | feedback resistor Rf | 212.4 | 231.4 | 193.3 | kohm |
 | feedback capacitor Cf | 0.3823 | 0.422 | 0.3425 | pF |
-| OTA open-loop gain | 57.22 | 58 | 56.54 | dB |
-| OTA unity-gain frequency | 20.54 | 29.9 | 15.26 | MHz |
-| output time constant TAU_NS | 88.93 | 103 | 76.63 | ns |
+| OTA open-loop gain | 57.33 | 58.29 | 56.42 | dB |
+| OTA unity-gain frequency | 18.51 | 27.06 | 14.19 | MHz |
+| response natural frequency FN_MHZ | 2.671 | 2.564 | 2.882 | MHz |
+| response damping ZETA | 0.8751 | 0.9937 | 0.7046 |  |
+| nominal offset OFFSET | 9.797e-05 | 5.264e-05 | 8.116e-05 | mV |
+| nominal x feedthrough FEEDTHROUGH | -8.238e-08 | 9.075e-09 | -4.989e-09 | mV/V |
+| bias settling BIAS_SETTLE_NS | 796.9 | 251.6 | 286.8 | ns |
+| sink line VBN settling, 1% | 2816 | 2501 | 3101 | ns |
+| rail-good trip RAIL_DETECT_V | 0.6816 | 0.7574 | 0.5336 | V |
+| clear delay CLEAR_DELAY_NS | 167.3 | 242 | 123.9 | ns |
 | model DC conversion gain K(1 + C3 y^2) | 13.51 | 22.23 | 9.021 | 1/V |
-| transistors' DC conversion gain | 13.51 | 22.21 | 9.02 | 1/V |
-| difference, percent of the transistors' | 0.01054 | 0.06203 | 0.01186 | % |
+| transistors' DC conversion gain | 13.51 | 22.21 | 9.017 | 1/V |
+| difference, percent of the transistors' | 0.01619 | 0.06318 | 0.044 | % |
+| model -3 dB frequency from y | 2.065 | 1.666 | 2.889 | MHz |
+| transistors' -3 dB frequency from y | 2.075 | 1.66 | 2.869 | MHz |
+| difference, percent of the transistors' | 0.502 | 0.3875 | 0.7022 | % |
 <!-- end results -->
 
 Because the model is characterised on the core's schematic while the
