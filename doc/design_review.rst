@@ -167,7 +167,9 @@ extracted.
      - The source line is preset from a replica of the core, and the loop's
        sense pair stays in saturation (F13), so that it recovers at its full
        transconductance. SETTLE_CYCLES is 21, at least 1.1 us after the
-       slowest case of the crossings.
+       slowest case of the crossings. At the slow process with 1.08 V and
+       85 C, which the crossings lack, READY still rises before the output
+       is within 1% (datasheet section 9).
      - wakeup, wakeup_fast_low and ready_settled rows, and the crossings run
    * - F4
      - The output CMFB loop had 43.3 degrees at ss with bcs passives,

@@ -58,7 +58,11 @@ and each output carries 2 pF.
 | IBIAS | input | 10 µA reference current into the pin, path opened in power-down |
 | PD | input | power-down, active high, asynchronous |
 | CLK | input | 10 MHz sequencer clock, gated off inside while PD is high; the sequencer counts its falling edges |
-| READY | output | high once the wake-up sequence has counted out, with the output within 1% of final |
+| READY | output | high once the wake-up sequence has counted out |
+
+At the typ, slow and fast corners the output is within 1% of its final value
+when READY rises. At the slow process with 1.08 V and 85 °C READY rises before
+the output is within 1%, and the output settles within the wake-up limit.
 
 The summing nodes sit at 2/3·VDD. Each triode device (10u/54u) is sized for the
 nominal 300 mV output at typical through Rf of 212 kΩ, and each sink carries

@@ -248,9 +248,12 @@ edges later READY rises. The table below gives the events of the wake-up bench
 | READY rises | 3.60 | 3.70 | 3.60 |
 
 At READY the output lies within 0.12% of its final value and VBN within
-0.44 mV of its final value at every corner. The wake-up at the fast process,
-85 °C and 1.08 V takes 1.92 µs in the same run. The plot below shows the
-typical run of make plots on commit 5ae3bb7.
+0.44 mV of its final value at the typ, slow and fast corners. The wake-up at
+the fast process, 85 °C and 1.08 V takes 1.92 µs in the same run. At the slow
+process with 1.08 V and 85 °C, READY rises before the output is within 1% of
+its final value, because the source-line preset is still ringing when PRECH
+falls. The output then settles within the 5 µs wake-up limit. The plot below
+shows the typical run of make plots on commit 5ae3bb7.
 
 ![Wake-up at typical](wakeup.png)
 
@@ -437,7 +440,7 @@ The I/Q macro's pins are listed below. Each analog input is driven through
 | OUTIP, OUTIN | output | in-phase product, as conquad's output |
 | OUTQP, OUTQN | output | quadrature product, as conquad's output |
 | IBIAS | input | one 10 µA reference for both channels |
-| PD, CLK, READY | as conquad | one sequencer, whose READY finds both outputs within 1% |
+| PD, CLK, READY | as conquad | one sequencer, whose READY finds both outputs within 1% at the typ, slow and fast corners |
 
 Each y pin drives eight followers, twice the gate of conquad's.
 
