@@ -143,6 +143,12 @@ and the rows below on the extracted core and its GDS.
 | Own measure, drawn core: wide-metal spacing markers on Metal1 to Metal5 and TopMetal2 | at most 0 | 0 |  | typ | met |
 <!-- end results -->
 
+The locked limits of the OTA and of the source block,
+signoff/conquad_ota.limits.toml and signoff/conquad_cmsrc.limits.toml, each
+hold one common-mode loop row on the block alone, extracted. No configuration
+includes them yet, as neither block is drawn, and both wait in
+signoff/pending.
+
 ## 4. Set-up
 
 The project needs the sign-off command `signoff`, which is installed on the

@@ -192,6 +192,12 @@ netlist and its GDS.
 | Own measure, drawn core: wide-metal spacing markers on Metal1 to Metal5 and TopMetal2 | at most 0 | 0 |  | typ | met |
 <!-- end results -->
 
+The locked limits of the OTA and of the source block,
+signoff/conquad_ota.limits.toml and signoff/conquad_cmsrc.limits.toml, each
+hold one common-mode loop row on the block alone, extracted. No configuration
+includes them yet, as neither block is drawn, and both wait in
+signoff/pending.
+
 ## 6. Transfer and linearity
 
 The transfer curves at the three corners are shown below, with x at full
